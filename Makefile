@@ -1,0 +1,46 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build benches test pytest signoff demo plots gmid untrim clean
+
+all: build
+
+# FERROELECTRIC MODEL
+build/osdi/fecap.osdi: circuits/fecap.va
+	mkdir -p $(dir $@)
+	openvaf $< --output $@
+
+build: build/osdi/fecap.osdi
+
+# GENERATED BENCHES
+benches:
+	$(PYTHON) scripts/make_benches.py
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+demo: build
+	$(SIGNOFF) sim signoff/nyacs.toml patterns_tt --corner tt
+
+plots: build
+	$(PYTHON) scripts/fe_loop_plot.py
+
+gmid:
+	$(PYTHON) scripts/gmid.py
+
+# The untrimmed patterns at every corner, outside CI.
+untrim: build
+	$(SIGNOFF) sim signoff/nyacs.toml patterns_untrim | tee doc/runs/patterns_untrim.txt
+
+clean:
+	rm -rf build

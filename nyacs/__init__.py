@@ -1,0 +1,1 @@
+"""NYACS benches, stimulus and measurements."""

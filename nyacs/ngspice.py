@@ -1,0 +1,38 @@
+"""Runs one ngspice deck in a folder and reads the figures that it echoes."""
+
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, reported an error, or left out a figure that was asked for."""
+
+
+def run(lines, folder, name, expect=()):
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line) or "failed!" in line]
+    if done.returncode != 0 or errors:
+        shown = "; ".join(errors[:3]) or f"exit {done.returncode}"
+        raise SimulationError(f"{deck}: {shown}")
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise SimulationError(f"{log}: {line.strip()!r} is not a number") from None
+    missing = [figure for figure in expect if figure not in figures]
+    if missing:
+        raise SimulationError(f"{log}: no figure {', '.join(missing)}")
+    return figures

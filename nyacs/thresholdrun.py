@@ -1,0 +1,102 @@
+"""Column thresholds on the sense slice, before and after a trim taken at 25 C and 3.3 V."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import cycle, deck, ngspice, threshold
+from .cycle import Access
+
+STOP_NS = 36.0
+SAMPLE_NS = 34.0  # the hold latch has Q by now
+SPAN_V = 0.064  # searched each side of the midpoint
+RESOLUTION_V = 0.002
+MOST_READS = 30  # a search
+TRIM_TEMP, TRIM_VDD, TRIM_VDDL = 25, 3.3, 1.2
+ROWS = [cycle.row_word(cycle.CHECKERBOARD[0])] + [cycle.row_word(0)] * 15
+SAVE = ["v(len)", "v(xcols.rbl)"] + [f"v(xcols.bl{c})" for c in range(8)] + [f"v(q{c})" for c in range(8)]
+
+
+class Slice:
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.reads = 0
+
+    def read(self, kind, codes, vovr=0.0, conditions=None):
+        """One read of the slice; returns the decisions read from its waveform table."""
+        self.reads += 1
+        name = f"read{self.reads:03d}"
+        waves = cycle.stimulus([Access(kind, 0, check=False)], codes)
+        temp, vdd, vddl = conditions or (None, None, None)
+        lines = deck.command_header(f"NYACS sense slice, {kind} read", temp, vdd, vddl)
+        lines += deck.sense_slice(waves, ROWS, codes, f"{vovr:.5f}")
+        lines += deck.tran(STOP_NS, 1)
+        lines += ["", ".control", "save " + " ".join(SAVE + ["v(vdda)", "v(vddl)", "v(temperature)"]), "run",
+                  "meas tran vdda_level find v(vdda) at=1n", "meas tran vddl_level find v(vddl) at=1n",
+                  "meas tran temp_c find v(temperature) at=1n",
+                  'echo "vdda_level = $&vdda_level"', 'echo "vddl_level = $&vddl_level"', 'echo "temp_c = $&temp_c"',
+                  "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(SAVE), ".endc", ".end"]
+        figures = ngspice.run(lines, self.folder, name, ["vdda_level", "vddl_level", "temp_c"])
+        read = threshold.read_decisions(self.folder / f"{name}.txt", vovr, figures["vdda_level"],
+                                        figures["vddl_level"], 0.0, SAMPLE_NS * 1e-9, inside="xcols.")
+        return read, figures
+
+    def trim(self):
+        codes = [0] * 8
+        temperature = None
+        for bit in (3, 2, 1, 0):
+            trial = [code | (1 << bit) for code in codes]
+            read, figures = self.read("trim", trial, conditions=(TRIM_TEMP, TRIM_VDD, TRIM_VDDL))
+            temperature = figures["temp_c"]
+            codes = [code if kept else code & ~(1 << bit) for code, kept in zip(trial, read.bits)]
+        return codes, temperature
+
+    def search(self, codes, midpoint):
+        low, high = midpoint - SPAN_V, midpoint + SPAN_V
+        taken = []
+        level = threshold.next_level(taken, low, high, RESOLUTION_V)
+        while level is not None:
+            if len(taken) == MOST_READS:
+                raise threshold.WaveformError(f"no bracket within {RESOLUTION_V * 1e3:g} mV after {MOST_READS} reads")
+            read, _ = self.read("threshold", codes, level)
+            taken.append(read)
+            level = threshold.next_level(taken, low, high, RESOLUTION_V)
+        return threshold.flip_points(taken)
+
+
+def main():
+    slice_ = Slice(os.environ.get("SIGNOFF_DIR", "."))
+
+    # MIDPOINT AT THE CORNER
+    read, figures = slice_.read("read", [8] * 8)
+    ones = [read.bitlines[c] for c in range(8) if (cycle.CHECKERBOARD[0] >> c) & 1]
+    zeros = [read.bitlines[c] for c in range(8) if not (cycle.CHECKERBOARD[0] >> c) & 1]
+    v1, v0 = sum(ones) / len(ones), sum(zeros) / len(zeros)
+    midpoint = (v1 + v0) / 2
+    print(f"v1 = {v1:.5f}")
+    print(f"v0 = {v0:.5f}")
+    print(f"midpoint_v = {midpoint:.5f}")
+    print(f"run_temp_c = {figures['temp_c']:g}")
+
+    # TRIM AT 25 C AND 3.3 V
+    codes, trim_temperature = slice_.trim()
+    for column, code in enumerate(codes):
+        print(f"trim_code_{column} = {code}")
+    print(f"trim_temp_c = {trim_temperature:g}")
+
+    # THRESHOLDS
+    for label, applied in (("untrimmed", [8] * 8), ("trimmed", codes)):
+        found = slice_.search(applied, midpoint)
+        error, column = threshold.worst_error(found, midpoint)
+        for index, value in enumerate(found):
+            print(f"{label}_column{index}_mv = {(value - midpoint) * 1e3:.2f}")
+        print(f"{label}_error_mv = {error * 1e3:.2f}")
+        print(f"{label}_worst_column = {column}")
+    print(f"reads = {slice_.reads}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, threshold.WaveformError, threshold.PolarityError) as error:
+        sys.exit(f"threshold: {error}")

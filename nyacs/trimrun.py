@@ -1,0 +1,85 @@
+"""Trimmed pattern run: trim at 25 C and 3.3 V on the corner's process, then the four patterns."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import cycle, deck, ngspice
+from .cycle import Access
+
+TRIM_ROW = 15
+TRIM_TEMP, TRIM_VDD, TRIM_VDDL = 25, 3.3, 1.2
+RESET_ROWS = [cycle.row_word(0)] * 16
+
+
+def trim_rows():
+    rows = list(RESET_ROWS)
+    rows[TRIM_ROW] = cycle.row_word(cycle.CHECKERBOARD[TRIM_ROW])
+    return rows
+
+
+def trim_read(folder, codes, bit):
+    """One trim read from a stated checkerboard in the trim row; the bits that each column latched."""
+    accesses = [Access("trim", TRIM_ROW, check=False)]
+    waves = cycle.stimulus(accesses, codes)
+    body = ["meas tran vddl_level find v(vddl) at=1n", "meas tran temp_c find v(temperature) at=1n",
+            'echo "temp_c = $&temp_c"', 'echo "vddl_level = $&vddl_level"']
+    for column in range(8):
+        body.append(f"meas tran q{column} find v(q{column}) at={cycle.SAMPLE_NS}n")
+        body.append(f'echo "q{column} = $&q{column}"')
+    lines = deck.command_header(f"NYACS trim read, bit {bit}", TRIM_TEMP, TRIM_VDD, TRIM_VDDL)
+    lines += deck.macro(waves, trim_rows()) + deck.tran(cycle.SAMPLE_NS + 2)
+    lines += ["", ".control", "save v(vddl) v(temperature) " + " ".join(f"v(q{c})" for c in range(8)), "run",
+              *body, ".endc", ".end"]
+    figures = ngspice.run(lines, folder, f"trim_bit{bit}", [f"q{c}" for c in range(8)] + ["temp_c"])
+    return [int(figures[f"q{c}"] > figures["vddl_level"] / 2) for c in range(8)], figures["temp_c"]
+
+
+def search(folder):
+    """Successive approximation from bit 3 down: a column that reads the midpoint as 1 has its
+    threshold below the midpoint, so it keeps the bit, which adds current to SENP and raises it."""
+    codes = [0] * 8
+    temperature = None
+    for bit in (3, 2, 1, 0):
+        trial = [code | (1 << bit) for code in codes]
+        bits, temperature = trim_read(folder, trial, bit)
+        codes = [code if read else code & ~(1 << bit) for code, read in zip(trial, bits)]
+    return codes, temperature
+
+
+def patterns(folder, codes):
+    accesses = cycle.pattern_accesses()
+    waves = cycle.stimulus(accesses, codes)
+    body = deck.sample_checks(accesses) + [
+        "meas tran temp_c find v(temperature) at=1n",
+        "let pre_half = vddl_level / 2",
+        "meas tran pre_period trig v(pre) val=$&pre_half rise=2 targ v(pre) val=$&pre_half rise=3",
+        "let clock_mhz = 1e-6 / pre_period",
+        'echo "errors = $&errors"',
+        'echo "bits_read = $&bits_read"',
+        'echo "clock_mhz = $&clock_mhz"',
+        'echo "run_temp_c = $&temp_c"',
+    ]
+    lines = deck.command_header("NYACS four patterns with trimmed codes")
+    lines += deck.macro(waves, RESET_ROWS) + deck.tran(len(accesses) * cycle.PERIOD_NS)
+    save = ["v(vddl)", "v(pre)", "v(temperature)"] + [f"v(q{c})" for c in range(8)]
+    lines += ["", ".control", "save " + " ".join(save), "run", *body, ".endc", ".end"]
+    return ngspice.run(lines, folder, "patterns", ["errors", "bits_read", "clock_mhz", "run_temp_c"])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    codes, trim_temperature = search(folder)
+    for column, code in enumerate(codes):
+        print(f"trim_code_{column} = {code}")
+    print(f"trim_temp_c = {trim_temperature:g}")
+    figures = patterns(folder, codes)
+    for name in ("errors", "bits_read", "clock_mhz", "run_temp_c"):
+        print(f"{name} = {figures[name]:g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ngspice.SimulationError as error:
+        sys.exit(f"patterns_trim: {error}")

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Writes the synthetic threshold test reads in tests/cases/threshold/ (committed with this generator)."""
+
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent / "threshold"
+VDDA, VDDL = 3.3, 1.2
+KICK = 0.045  # bitlines sit this far above the forced level at the decision
+THRESHOLDS = [0.990, 0.996, 1.002, 1.005, 1.009, 1.013, 0.982, 1.017]  # volts, one a column
+REFERENCE = 1.000
+LEVELS = [0.900 + 0.004 * step for step in range(31)]  # forced VOVR levels
+
+
+def table(forced, thresholds=THRESHOLDS, swapped=(), stop_ns=60):
+    names = ["time", "v(len)", "v(rbl)"] + [f"v(bl{c})" for c in range(8)] + [f"v(q{c})" for c in range(8)]
+    rows = [" ".join(names)]
+    bitline = forced + KICK
+    for step in [0, 10, 20, 25, 26, 27, 28, 30, 40, 50, 60]:
+        if step > stop_ns:
+            break
+        time = step * 1e-9
+        enable = 0.0 if step < 26 else VDDA
+        values = [time, enable, REFERENCE]
+        values += [bitline] * 8
+        for column, threshold in enumerate(thresholds):
+            bit = (bitline < threshold) if column in swapped else (bitline > threshold)
+            values.append(VDDL if bit and step >= 28 else 0.0)
+        rows.append(" ".join(f"{value:.6e}" for value in values))
+    return "\n".join(rows) + "\n"
+
+
+def main():
+    HERE.mkdir(exist_ok=True)
+    for index, forced in enumerate(LEVELS):
+        (HERE / f"known_{index:02d}.txt").write_text(table(forced - KICK + 0.0001))
+    for index, forced in enumerate(LEVELS):
+        (HERE / f"swapped_{index:02d}.txt").write_text(table(forced - KICK + 0.0001, swapped=(3,)))
+    (HERE / "truncated.txt").write_text(table(0.95, stop_ns=27))
+    garbled = table(0.95).splitlines()
+    garbled[5] = garbled[5].replace("e", "x", 3)
+    (HERE / "garbled.txt").write_text("\n".join(garbled) + "\n")
+
+
+if __name__ == "__main__":
+    main()
