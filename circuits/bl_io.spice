@@ -1,17 +1,19 @@
 .subckt bl_io BL OVB PRE OV WB DATA REFS VDDA VSS
 
 * DISCHARGE
-XMdischarge BL PRE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 45 fF from 3.6 V to 1 mV in about 2 ns
+XMdischarge BL PRE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bitline from VDDA to 10 mV in about 1.2 ns
 
 * OVERWRITE SWITCH
-XMoverwrite BL OV OVB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ still 0.4 V overdrive at 1.6 V on ss_cold, forces 45 fF in about 1 ns
+* Opening it kicks the line 30 to 90 mV down (most at 0 V), so a forced level must be read back
+* from the line itself.
+XMoverwrite BL OV OVB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 0.4 V overdrive left at 1.6 V on ss_cold, holds a switching line within 1 mV
 
 * WRITEBACK DRIVER
 XMwb_inv_n wb_b WB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate drive only
 XMwb_inv_p wb_b WB VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate drive only
 XMdata_inv_n data_b DATA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate drive only
 XMdata_inv_p data_b DATA VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate drive only
-XMwb_pu data_pu data_b VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair restores a bitline in a few ns at ss_cold
+XMwb_pu data_pu data_b VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair lifts a bitline to 2.5 V in under 1 ns at ss_cold
 XMwb_pu_en BL wb_b data_pu VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same
 XMwb_pd_en BL WB data_pd VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the pull-up
 XMwb_pd data_pd data_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same

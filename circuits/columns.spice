@@ -18,7 +18,8 @@ Xov OVREF OVEXT REFS PRE WB OVD OVR OVX VDDA VSS ov_ctrl
 Xovr VOVR OVB OVX VDDA VSS ovr_switch
 
 * BITLINE I/O
-* Every line carries the same stack. The reference pair restores its own 1 and 0.
+* Every line carries the same stack. The reference pair restores its own 1 and 0, and its dummies
+* stay off because RBL and RBLB already take half of the real short switch each.
 Xio0 BL0 OVB PRE OVD WB DATA0 REFS VDDA VSS bl_io
 Xio1 BL1 OVB PRE OVD WB DATA1 REFS VDDA VSS bl_io
 Xio2 BL2 OVB PRE OVD WB DATA2 REFS VDDA VSS bl_io
@@ -27,8 +28,8 @@ Xio4 BL4 OVB PRE OVD WB DATA4 REFS VDDA VSS bl_io
 Xio5 BL5 OVB PRE OVD WB DATA5 REFS VDDA VSS bl_io
 Xio6 BL6 OVB PRE OVD WB DATA6 REFS VDDA VSS bl_io
 Xio7 BL7 OVB PRE OVD WB DATA7 REFS VDDA VSS bl_io
-Xio_rbl RBL OVB PRE OVR WB VDDA REFS VDDA VSS bl_io
-Xio_rblb RBLB OVB PRE OVR WB VSS REFS VDDA VSS bl_io
+Xio_rbl RBL OVB PRE OVR WB VDDA VSS VDDA VSS bl_io
+Xio_rblb RBLB OVB PRE OVR WB VSS VSS VDDA VSS bl_io
 Xshort RBL RBLB REFS VDDA VSS ref_io
 
 * SENSE CORE

@@ -7,10 +7,11 @@ from pathlib import Path
 from . import cycle, deck, ngspice, threshold
 from .cycle import Access
 
-STOP_NS = 36.0
-SAMPLE_NS = 34.0  # the hold latch has Q by now
+STOP_NS = 33.0
+SAMPLE_NS = 32.0  # the hold latch has Q by now, 6 ns after LEN
 SPAN_V = 0.064  # searched each side of the midpoint
-RESOLUTION_V = 0.002
+RESOLUTION_V = 0.004  # one trim LSB; the flip is known to 2 mV
+WIDEST_V = 0.5
 MOST_READS = 30  # a search
 TRIM_TEMP, TRIM_VDD, TRIM_VDDL = 25, 3.3, 1.2
 ROWS = [cycle.row_word(cycle.CHECKERBOARD[0])] + [cycle.row_word(0)] * 15
@@ -52,16 +53,22 @@ class Slice:
         return codes, temperature
 
     def search(self, codes, midpoint):
+        """Every column's flip within RESOLUTION_V. The range starts at SPAN_V each side of the midpoint
+        and doubles on a side where some column has not flipped, up to WIDEST_V."""
         low, high = midpoint - SPAN_V, midpoint + SPAN_V
         taken = []
-        level = threshold.next_level(taken, low, high, RESOLUTION_V)
-        while level is not None:
+        while True:
+            level = threshold.next_level(taken, low, high, RESOLUTION_V)
+            if level is None:
+                return threshold.flip_points(taken)
             if len(taken) == MOST_READS:
                 raise threshold.WaveformError(f"no bracket within {RESOLUTION_V * 1e3:g} mV after {MOST_READS} reads")
             read, _ = self.read("threshold", codes, level)
             taken.append(read)
-            level = threshold.next_level(taken, low, high, RESOLUTION_V)
-        return threshold.flip_points(taken)
+            if read.forced == high and 0 in read.bits and high - midpoint < WIDEST_V:
+                high = midpoint + 2 * (high - midpoint)
+            if read.forced == low and 1 in read.bits and midpoint - low < WIDEST_V:
+                low = midpoint - 2 * (midpoint - low)
 
 
 def main():

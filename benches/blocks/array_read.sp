@@ -43,17 +43,18 @@ Xio_rblb rblb ovb pre 0 0 0 0 vdda 0 bl_io
 Xref rbl rblb refs vdda 0 ref_io
 
 * CONVERTER GATES
-* Stand-in for the column converter's NMOS gate on each line, about 7 fF in moderate inversion.
-Cgate0 bl0 0 7f
-Cgate1 bl1 0 7f
-Cgate2 bl2 0 7f
-Cgate3 bl3 0 7f
-Cgate4 bl4 0 7f
-Cgate5 bl5 0 7f
-Cgate6 bl6 0 7f
-Cgate7 bl7 0 7f
-Cgate_rbl rbl 0 7f
-Cgate_rblb rblb 0 7f
+* The converter unit (2u/2u HV NMOS, gate on the line) with the sense cascode off. Its gate
+* capacitance runs from about 7 fF at V0 to 18 fF at V1.
+XMgate_bl0 0 bl0 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_bl1 0 bl1 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_bl2 0 bl2 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_bl3 0 bl3 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_bl4 0 bl4 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_bl5 0 bl5 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_bl6 0 bl6 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_bl7 0 bl7 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_rbl 0 rbl 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMgate_rblb 0 rblb 0 0 sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * THRESHOLD AND PASS LIMIT
 * Constant-current threshold (100 nA W/L) of an HV NMOS with its source grounded, and the highest

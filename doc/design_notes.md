@@ -29,3 +29,18 @@ tail floated, and during PRE both SENP and DATA sit at the precharge level, so b
 conducted and joined the two nodes of the LV latch through it. Q flipped at random between 75 ns
 and the next LEN, and a sample after PRE would have read a wrong bit. Each side now has its own
 LEN switch next to the LV node.
+
+## Column threshold far above the midpoint (open)
+The first sense slice at tt puts every column's flip about 214 mV above the midpoint with code 1000,
+and 148 mV above it with code 0000, so the trim search ends at 0000 and the trim cannot reach the
+midpoint. In a threshold test read with the bitline 58 mV above Vref at the decision, SENP rises to
+VDDA within 2 ns of SEN and stays there, so the PMOS copy of the reference current is larger than
+the column's own current in steady state, not only during the SEN edge. A 300 fF decoupling
+capacitor from PG, PC and TG to VDDA, tried on a copy, removed the SEN kick but not the imbalance.
+The cause is not found yet. Reads still resolve because V1 - Vref is about 300 mV at tt, but the
+margin for a 1 is only about 135 mV, so corners with a smaller signal are at risk.
+
+## Trim read had no flip in the search range
+The first threshold search covered 64 mV each side of the midpoint and failed with "reads give only
+zeros" because the flip lay far outside it. The search now doubles its range on the side where a
+column has not flipped, up to 0.5 V, so an offset of any size is measured and printed.
