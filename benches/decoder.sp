@@ -5,7 +5,6 @@ NYACS row decoder through level shifters, all 16 addresses
 .include $ROOT/circuits/vddl_ok.spice
 .include $ROOT/circuits/row_decoder.spice
 .param vdd=3.3 vddl=1.2
-.temp 25
 .option method=gear reltol=1e-4
 .param tstart=600n
 

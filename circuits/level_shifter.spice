@@ -1,15 +1,19 @@
 .subckt level_shifter IN OUT OUTB OK VDDL VDDA VSS
 
 * INPUTS
-* The complement input is common gate, with its gate on VDDL and its source on IN, so it pulls
-* the latch down only while IN is low and VDDL is up, without a 1.2 V inverter.
 XMin OUTB IN TAIL VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.08 V of gate drive at ss_cold must overcome XMpa
 XMen TAIL OK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ full gate drive, costs XMin little
-XMcg SET VDDL IN VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ SET is light, overcomes XMpb easily
+XMinb SET INB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ SET is light, overcomes XMpb easily
+
+* INPUT COMPLEMENT
+* A common-gate complement input with its source on IN saves this inverter, but it puts latch
+* current on the pin node, and ngspice then stalled on that node at ss_cold and sf_cold.
+XMip INB IN VDDL VDDL sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=1.88u $ drives one HV gate
+XMin_lv INB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ drives one HV gate
 
 * LATCH
 XMpa OUTB SET VDDA VDDA sg13_hv_pmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u $ weak against XMin at sf_cold, still lifts OUTB
-XMpb SET OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so XMcg wins at sf_cold, SET drives one gate
+XMpb SET OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so XMinb wins at sf_cold, SET drives one gate
 
 * OUTPUT
 XMpo OUT OUTB VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 20 fF of gate load in well under 1 ns at ss_cold

@@ -94,4 +94,60 @@ Cwire_a3 a3_hv VSS 30f
 Cwire_a3b a3_hvb VSS 30f
 Cwire_wle wle_hv VSS 30f
 Cwire_ple ple_hv VSS 30f
+* PIN WIRES
+* Each 1.2 V pin runs about 100 um from the macro edge to its level shifter, at 0.2 fF/um
+Cwire_pin_a0 A0 VSS 20f
+Cwire_pin_a1 A1 VSS 20f
+Cwire_pin_a2 A2 VSS 20f
+Cwire_pin_a3 A3 VSS 20f
+Cwire_pin_pre PRE VSS 20f
+Cwire_pin_wle WLE VSS 20f
+Cwire_pin_ple PLE VSS 20f
+Cwire_pin_refs REFS VSS 20f
+Cwire_pin_sen SEN VSS 20f
+Cwire_pin_len LEN VSS 20f
+Cwire_pin_wb WB VSS 20f
+Cwire_pin_we WE VSS 20f
+Cwire_pin_ovref OVREF VSS 20f
+Cwire_pin_ovext OVEXT VSS 20f
+Cwire_pin_d0 D0 VSS 20f
+Cwire_pin_d1 D1 VSS 20f
+Cwire_pin_d2 D2 VSS 20f
+Cwire_pin_d3 D3 VSS 20f
+Cwire_pin_d4 D4 VSS 20f
+Cwire_pin_d5 D5 VSS 20f
+Cwire_pin_d6 D6 VSS 20f
+Cwire_pin_d7 D7 VSS 20f
+Cwire_pin_t0_0 T0_0 VSS 20f
+Cwire_pin_t0_1 T0_1 VSS 20f
+Cwire_pin_t0_2 T0_2 VSS 20f
+Cwire_pin_t0_3 T0_3 VSS 20f
+Cwire_pin_t1_0 T1_0 VSS 20f
+Cwire_pin_t1_1 T1_1 VSS 20f
+Cwire_pin_t1_2 T1_2 VSS 20f
+Cwire_pin_t1_3 T1_3 VSS 20f
+Cwire_pin_t2_0 T2_0 VSS 20f
+Cwire_pin_t2_1 T2_1 VSS 20f
+Cwire_pin_t2_2 T2_2 VSS 20f
+Cwire_pin_t2_3 T2_3 VSS 20f
+Cwire_pin_t3_0 T3_0 VSS 20f
+Cwire_pin_t3_1 T3_1 VSS 20f
+Cwire_pin_t3_2 T3_2 VSS 20f
+Cwire_pin_t3_3 T3_3 VSS 20f
+Cwire_pin_t4_0 T4_0 VSS 20f
+Cwire_pin_t4_1 T4_1 VSS 20f
+Cwire_pin_t4_2 T4_2 VSS 20f
+Cwire_pin_t4_3 T4_3 VSS 20f
+Cwire_pin_t5_0 T5_0 VSS 20f
+Cwire_pin_t5_1 T5_1 VSS 20f
+Cwire_pin_t5_2 T5_2 VSS 20f
+Cwire_pin_t5_3 T5_3 VSS 20f
+Cwire_pin_t6_0 T6_0 VSS 20f
+Cwire_pin_t6_1 T6_1 VSS 20f
+Cwire_pin_t6_2 T6_2 VSS 20f
+Cwire_pin_t6_3 T6_3 VSS 20f
+Cwire_pin_t7_0 T7_0 VSS 20f
+Cwire_pin_t7_1 T7_1 VSS 20f
+Cwire_pin_t7_2 T7_2 VSS 20f
+Cwire_pin_t7_3 T7_3 VSS 20f
 .ends nyacs

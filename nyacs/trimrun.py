@@ -53,8 +53,8 @@ def patterns(folder, codes):
     body = deck.sample_checks(accesses) + [
         "meas tran temp_c find v(temperature) at=1n",
         "let pre_half = vddl_level / 2",
-        "meas tran pre_period trig v(pre) val=$&pre_half rise=2 targ v(pre) val=$&pre_half rise=3",
-        "let clock_mhz = 1e-6 / pre_period",
+        "meas tran pre_span trig v(pre) val=$&pre_half rise=2 targ v(pre) val=$&pre_half rise=102",
+        "let clock_mhz = 100e-6 / pre_span",
         'echo "errors = $&errors"',
         'echo "bits_read = $&bits_read"',
         'echo "clock_mhz = $&clock_mhz"',

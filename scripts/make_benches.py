@@ -14,6 +14,11 @@ RESET_ROWS = [cycle.row_word(0)] * 16
 LINES = [f"wl{row}" for row in range(16)] + [f"pl{row}" for row in range(16)]
 
 
+def keep(holder, value, sense):
+    """Control lines that keep in holder the smaller (lt) or the larger (gt) of itself and value."""
+    return [f"if {value} {sense} {holder}", f"let {holder} = {value}", "end"]
+
+
 def control(body, save):
     return ["", ".control", "save " + " ".join(save), "run", *body, ".endc", ".end"]
 
@@ -43,12 +48,9 @@ def margin():
             name = f"bl{index}_{column}"
             body.append(f"meas tran {name} find v(xnyacs.xcols.bl{column}) at={at:g}n")
             if (access.data >> column) & 1:
-                body.append(f"if {name} - vref{index} lt one")
-                body.append(f"let one = {name} - vref{index}")
+                body += keep("one", f"{name} - vref{index}", "lt")
             else:
-                body.append(f"if vref{index} - {name} lt zero")
-                body.append(f"let zero = vref{index} - {name}")
-            body.append("end")
+                body += keep("zero", f"vref{index} - {name}", "lt")
     body += [
         'echo "v1_minus_vref = $&one"',
         'echo "vref_minus_v0 = $&zero"',
@@ -78,9 +80,7 @@ def access():
         for column in range(8):
             name = f"q{index}_edge{column}"
             body.append(f"meas tran {name} when v(q{column})=$&q_half cross=1 td={base + 8:g}n")
-            body.append(f"if {name} - wl{index} gt worst")
-            body.append(f"let worst = {name} - wl{index}")
-            body.append("end")
+            body += keep("worst", f"{name} - wl{index}", "gt")
     body += ["let t_access_ns = worst * 1e9", 'echo "t_access_ns = $&t_access_ns"', 'echo "errors = $&errors"']
     save = ["v(vddl)", "v(vdda)", "v(xnyacs.wl0)", "v(xnyacs.wl1)"] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS read access, wordline rise to latched data, both data values")
@@ -92,7 +92,7 @@ def supply():
     accesses = [Access("read", row, cycle.CHECKERBOARD[row]) for row in range(6)]
     waves = cycle.stimulus(accesses)
     body = deck.sample_checks(accesses) + [
-        "meas tran idd avg i(vvdda) from=100n to=600n",
+        f"meas tran idd avg i(vvdda) from={cycle.PERIOD_NS:g}n to={6 * cycle.PERIOD_NS:g}n",
         "let idd_avg_ua = -idd * 1e6",
         'echo "idd_avg_ua = $&idd_avg_ua"',
         'echo "errors = $&errors"',
@@ -123,9 +123,7 @@ def powerup():
         for window, (start, stop) in enumerate(QUIET):
             name = f"peak_{line}_{window}"
             body.append(f"meas tran {name} max v(xnyacs.{line}) from={start:g}n to={stop:g}n")
-            body.append(f"if {name} gt peak")
-            body.append(f"let peak = {name}")
-            body.append("end")
+            body += keep("peak", name, "gt")
     body += ['echo "wl_pl_peak_v = $&peak"', 'echo "errors = $&errors"', 'echo "bits_read = $&bits_read"']
     save = ["v(vddl)"] + [f"v(xnyacs.{line})" for line in LINES] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS power-up with VDDA first, and VDDL lost in an idle cycle")

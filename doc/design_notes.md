@@ -44,3 +44,33 @@ margin for a 1 is only about 135 mV, so corners with a smaller signal are at ris
 The first threshold search covered 64 mV each side of the midpoint and failed with "reads give only
 zeros" because the flip lay far outside it. The search now doubles its range on the side where a
 column has not flipped, up to 0.5 V, so an offset of any size is measured and printed.
+
+## Reference pair took twice the short-switch injection
+RBL and RBLB carry the same `bl_io` as the data lines, and with the half-size short-switch dummy of
+that stack enabled on them, each reference line took its half of the real switch plus a dummy,
+twice what a data line takes. Vref sat about 14 mV low in a slice run. The dummies of the two
+reference lines are now held off at the top level, and the array trims their wire estimate to
+28.35 fF so the reference lines match the data lines in capacitance.
+
+## Converter gate loads the bitline nonlinearly (open)
+The 2 um by 2 um converter gate on every bitline is about 7.6 fF at 0.5 V and 18.4 fF at 1.5 V.
+That is 11 to 21 fF outside the array in place of the planned 10 fF, so V1 falls to about 1.35 V,
+and charge sharing through the nonlinear capacitance leaves Vref above (V1+V0)/2 by 6.4 mV at tt
+and 12.4 mV at ss_cold (array slice run with a gate stand-in). The trim cannot remove it because
+the trim read joins all lines. A smaller converter gate or a more linear operating point is needed.
+
+## Decks overrode the corner's temperature
+The generated decks carried `.temp 25` after signoff's own, so every corner ran at 25 C and signoff
+refused the runs. The plain decks now set no temperature. The trim reads of the command benches
+still set 25 C on purpose, and print the temperature the simulator used.
+
+## Level shifter pins stalled the simulator at sf_cold
+At sf_cold the margin bench stopped with "timestep too small, trouble with node a0", and the power-up
+bench did the same at tt while VDDL ramped. The level shifter's complement input is a common-gate
+device with its source on the pin, so the pin node carries latch current and, with no capacitance
+of its own, made the step control fail. The top level now has the estimated wire of every 1.2 V pin
+(20 fF, about 100 um from the macro edge), and the benches drive each pin from an inverter on VDDL
+as the logic would. The same deck then ran to the end at sf_cold.
+The pin wire alone did not cure it, and the same stall came back at ss_cold and in the power-up
+bench. The common-gate input was then replaced by an HV NMOS on the complement made by an LV
+inverter on VDDL, which keeps every pin a gate-only load.
