@@ -38,9 +38,11 @@ plots: build
 gmid:
 	$(PYTHON) scripts/gmid.py
 
-# The untrimmed patterns at every corner, outside CI.
+# The untrimmed patterns at every corner, outside CI: the typical pattern bench at each corner.
 untrim: build
-	$(SIGNOFF) sim signoff/nyacs.toml patterns_untrim | tee doc/runs/patterns_untrim.txt
+	for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
+	  $(SIGNOFF) sim signoff/nyacs.toml patterns_tt --corner $$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -85,9 +85,11 @@ def macro(waves, rows, vovr="0", supplies=None, gates=True):
 def tran(stop_ns, step_ns=2):
     # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V). Without it the operating
     # point fails on the sense core's held bias lines and the run starts from a transient one.
+    # Gear stalled with "timestep too small" as the latches fired at sf_cold, where trap ran
+    # through in about 40% of gear's time.
     return [
         "",
-        ".option method=gear reltol=1e-3 num_threads=1 rshunt=1e12",
+        ".option method=trap reltol=1e-3 num_threads=1 rshunt=1e12",
         f".tran {step_ns}n {stop_ns:g}n",
     ]
 
