@@ -12,7 +12,12 @@ build/osdi/fecap.osdi: circuits/fecap.va
 	mkdir -p $(dir $@)
 	openvaf $< --output $@
 
-build: build/osdi/fecap.osdi
+build: build/osdi/fecap.osdi build/benches
+
+# The committed benches are checked against these by signoff's rebuilt check.
+build/benches: scripts/make_benches.py $(wildcard nyacs/*.py)
+	$(PYTHON) scripts/make_benches.py $@
+	touch $@
 
 # GENERATED BENCHES
 benches:

@@ -33,7 +33,36 @@ A 4-bit trim per column cancels the sense path's offset.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff sim` runs of the committed benches on the transistor schematic, at the
+corners named. The specification's limit is in the second column. A row marked pending stands in
+`signoff/pending` with its reason.
+
+| figure | limit | value | run | status |
+|---|---|---|---|---|
+| four patterns, bits wrong at tt | 0 | PATTERNS_TT | `patterns_tt`, tt | PATTERNS_TT_STATUS |
+| four patterns with trimmed codes, bits wrong | 0 | PATTERNS_TRIM | `patterns_trim`, five corners | pending |
+| V1 - Vref, worst cell | at least 120 mV | 297 to 315 mV | `margin`, tt, ss_cold, ff_hot, fs_hot | pending: no figure at sf_cold |
+| Vref - V0, worst cell | at least 120 mV | 369 to 379 mV | `margin`, same corners | pending: no figure at sf_cold |
+| threshold error after trim | at most 25 mV | 153 to 162 mV | `threshold`, ss_cold, two mismatch samples | pending |
+| threshold error before trim | printed | 220 to 225 mV | `threshold`, ss_cold, two mismatch samples | stretch |
+| read access, WL rise to Q | at most 30 ns | 18.2 to 18.4 ns | `access`, tt, ss_cold, ff_hot, fs_hot | pending: no figure at sf_cold |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 179 uA | `supply`, tt | met |
+| decoder lines at the wrong level | 0 (own row) | 0 | `decoder`, five corners | met |
+| WL and PL rise from WLE and PLE | | 0.63 to 1.98 ns | `decoder`, five corners | printed |
+| data bitline against VOVR at release | at most 5 mV (own row) | 0.04 mV | `threshold`, ss_cold, two samples | met |
+| RBL spread over forced reads | at most 5 mV (own row) | 1.5 to 2.2 mV | `threshold`, ss_cold, two samples | met |
+| ferroelectric loop, Pr | 9.5 to 10.5 uC/cm2 (own row) | 10.00 uC/cm2 | `fe_loop`, tt | met |
+| ferroelectric loop, Vc | 0.76 to 0.84 V (own row) | 0.797 V | `fe_loop`, tt | met |
+| model against transistors | at most 8 mV | | no model yet | pending |
+
+The sense path is the open problem. Every column flips about 150 to 225 mV above the midpoint, far
+outside the trim range, so the trim search ends at code 0000 and reads work only on the size of the
+cell signal. The power-up bench, and the margin and access benches at sf_cold, stop with "timestep
+too small" before they print. `doc/design_notes.md` keeps what is known of both.
+
+The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
+
+![Sawyer-Tower loop](doc/fe_loop.png)
 
 Every figure above comes from a simulation of the transistor schematic. No layout is drawn yet, so
 no figure is from an extracted netlist, and no model exists yet.
@@ -96,7 +125,9 @@ While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |
 | `make gmid` | writes the gm/ID tables in `doc/gmid/` again |
 
-CI (`.ci/run`) installs the Python packages and runs `make test`.
+CI (`.ci/run`) installs the Python packages and runs `make test`. The untrimmed patterns at every
+corner (a stretch row) are left to `make untrim` because they would add about five CPU-hours to
+CI, and `make untrim` has not been run yet.
 
 ## Layout of the repository
 

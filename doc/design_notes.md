@@ -74,3 +74,17 @@ as the logic would. The same deck then ran to the end at sf_cold.
 The pin wire alone did not cure it, and the same stall came back at ss_cold and in the power-up
 bench. The common-gate input was then replaced by an HV NMOS on the complement made by an LV
 inverter on VDDL, which keeps every pin a gate-only load.
+
+## Gear integration stalled as the latches fired
+With `method=gear` the trimmed pattern run at sf_cold stopped at 127.7 ns, just after LEN of its
+second cycle, and the sense slice stalled the same way at tt, both with "timestep too small". The
+node named in the message was always a quiet pin (a0 or pre), so the report points at the step
+control rather than at a circuit fault. Second-order gear with reltol 1e-4 ran through but took
+about 2.5 times as long. The benches now use `method=trap`, which ran the same sf_cold cycles in
+about 40% of gear's time, and a slice read that still stalls is run again with second-order gear
+at reltol 1e-4, then trap at 1e-4, and counted in `reads_run_again`.
+
+## The measured clock rate sat on the limit
+A 100 ns cycle gives a PRE period of exactly 100 ns, so the measured rate falls on either side of
+10 MHz with the interpolation error of the edges. The benches run a 99.5 ns cycle (10.05 MHz), and
+the rate is measured over 100 PRE periods.
