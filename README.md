@@ -33,32 +33,38 @@ A 4-bit trim per column cancels the sense path's offset.
 
 ## Results
 
-Figures from `signoff sim` runs of the committed benches on the transistor schematic, at the
-corners named. The specification's limit is in the second column. A row marked pending stands in
-`signoff/pending` with its reason.
+Figures from the CI run of this design (`bash .ci/run` on a fresh clone, `signoff run` of
+`signoff/nyacs.toml`, 80 minutes on 8 cores), all on the transistor schematic. The specification's
+limit is in the second column. A row marked pending stands in `signoff/pending` with its reason.
 
-| figure | limit | value | run | status |
+| figure | limit | value | corners | status |
 |---|---|---|---|---|
-| four patterns, bits wrong at tt | 0 | PATTERNS_TT | `patterns_tt`, tt | PATTERNS_TT_STATUS |
-| four patterns with trimmed codes, bits wrong | 0 | PATTERNS_TRIM | `patterns_trim`, five corners | pending |
-| V1 - Vref, worst cell | at least 120 mV | 297 to 315 mV | `margin`, tt, ss_cold, ff_hot, fs_hot | pending: no figure at sf_cold |
-| Vref - V0, worst cell | at least 120 mV | 369 to 379 mV | `margin`, same corners | pending: no figure at sf_cold |
-| threshold error after trim | at most 25 mV | 153 to 162 mV | `threshold`, ss_cold, two mismatch samples | pending |
-| threshold error before trim | printed | 220 to 225 mV | `threshold`, ss_cold, two mismatch samples | stretch |
-| read access, WL rise to Q | at most 30 ns | 18.2 to 18.4 ns | `access`, tt, ss_cold, ff_hot, fs_hot | pending: no figure at sf_cold |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 179 uA | `supply`, tt | met |
-| decoder lines at the wrong level | 0 (own row) | 0 | `decoder`, five corners | met |
-| WL and PL rise from WLE and PLE | | 0.63 to 1.98 ns | `decoder`, five corners | printed |
-| data bitline against VOVR at release | at most 5 mV (own row) | 0.04 mV | `threshold`, ss_cold, two samples | met |
-| RBL spread over forced reads | at most 5 mV (own row) | 1.5 to 2.2 mV | `threshold`, ss_cold, two samples | met |
-| ferroelectric loop, Pr | 9.5 to 10.5 uC/cm2 (own row) | 10.00 uC/cm2 | `fe_loop`, tt | met |
-| ferroelectric loop, Vc | 0.76 to 0.84 V (own row) | 0.797 V | `fe_loop`, tt | met |
+| four patterns, bits wrong | 0 | 0 of 512 | tt | met |
+| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at each | tt, ss_cold, ff_hot, fs_hot; sf_cold stops in its trim | pending |
+| cycle rate of the trimmed run | at least 10 MHz | 10.05 MHz | same four | pending |
+| V1 - Vref, worst cell | at least 120 mV | 297 to 315 mV | tt, ss_cold, ff_hot, fs_hot; sf_cold stops | pending |
+| Vref - V0, worst cell | at least 120 mV | 369 to 379 mV | same four | pending |
+| threshold error after trim | at most 25 mV | 99 to 164 mV | 28 of 40 samples over five corners | pending |
+| threshold error before trim | printed | 189 to 232 mV | same 28 samples | stretch |
+| read access, WL rise to Q | at most 30 ns | 18.2 to 18.4 ns | tt, ss_cold, ff_hot, fs_hot; sf_cold stops | pending |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 179 uA | tt | met |
+| decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
+| data bitline against VOVR at release (own row) | at most 5 mV | 0.03 to 0.11 mV | same 28 samples | pending |
+| RBL spread over forced reads (own row) | at most 5 mV | 0.02 to 2.2 mV | same 28 samples | pending |
+| highest WL or PL at power-up and VDDL loss (own row) | at most 0.3 V | 0.09 and 0.13 V | ff_hot, fs_hot; the others stop | pending |
+| bits wrong after power-up and VDDL loss (own row) | 0 | 8 | ff_hot, fs_hot | pending |
+| ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 | tt | met |
+| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V | tt | met |
 | model against transistors | at most 8 mV | | no model yet | pending |
 
-The sense path is the open problem. Every column flips about 150 to 225 mV above the midpoint, far
+The decoder bench of the same run also prints WL and PL rise times of 0.63 to 1.98 ns from the WLE
+and PLE pins over the five corners.
+
+The sense path is the open problem. Every column flips about 100 to 230 mV above the midpoint, far
 outside the trim range, so the trim search ends at code 0000 and reads work only on the size of the
 cell signal. The power-up bench, and the margin and access benches at sf_cold, stop with "timestep
-too small" before they print. `doc/design_notes.md` keeps what is known of both.
+too small" before they print, and 12 of the 40 threshold samples stop because a column's decisions
+cross over by up to 2 mV next to its flip. `doc/design_notes.md` keeps what is known of each.
 
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
@@ -91,8 +97,9 @@ no figure is from an extracted netlist, and no model exists yet.
 
 ## Cycle
 
-One access takes a 100 ns cycle. Times are from the start of the cycle, and the strobes come from
-the logic at 1.2 V.
+One access takes one cycle of 10 MHz or faster. The benches run 99.5 ns cycles (10.05 MHz), so the
+rate measured from the PRE edges stays above 10 MHz. Times are from the start of the cycle, and the
+strobes come from the logic at 1.2 V.
 
 | t (ns) | read | write | trim read | threshold test read |
 |---|---|---|---|---|
@@ -105,10 +112,12 @@ the logic at 1.2 V.
 | 26 | LEN on, Q valid | LEN on | LEN on | LEN on |
 | 32 | SEN, REFS off, WB on | WE, REFS off, WB on | SEN, REFS, OVREF off, WB on | as read |
 | 55 | PLE off | same | same | same |
-| 75 | WB, LEN off, PRE on | same | same | same |
+| 74 | LEN off | same | same | same |
+| 75 | WB off, PRE on | same | same | same |
 | 85 | WLE off | same | same | same |
 
-VDDL must stay up for the rest of a cycle once WLE is asserted.
+VDDL must stay up for the rest of a cycle once WLE is asserted. Q is held from one LEN to the next,
+so the logic can sample it at the end of the cycle, after PRE has risen.
 
 ## Running it
 

@@ -14,6 +14,13 @@ shared the machine's 8 cores, so it reads high against an idle machine.
 | one sense slice read, 36 ns, tt, gear | sense slice, about 650 PSP devices | 7.0 s, of which 1.6 s is the operating point | 2 other runs |
 | `threshold` sample at ss_cold | 1 midpoint read, 4 trim reads, two searches | 23 and 37 slice reads, about 7 min | 9 other runs |
 
+## The CI run
+
+The whole CI run (`bash .ci/run` on a fresh clone, 8 cores) took 80 minutes. Its typical pattern
+run took 55 minutes for 128 cycles, about 26 s a cycle with all 8 cores busy, and the threshold
+samples took 20 to 38 slice reads each. The order in the configuration did not hold: signoff ran
+the threshold samples beside the pattern runs and the short benches last.
+
 ## Budget for CI
 
 | bench | runs | CPU each | CPU in all |
@@ -23,7 +30,7 @@ shared the machine's 8 cores, so it reads high against an idle machine.
 | `threshold` | 5 corners x 8 samples | about 7 min | 280 min |
 | `margin`, `access`, `supply`, `powerup`, `decoder`, `fe_loop` | 5 corners each, `supply` and `fe_loop` tt only | 1 to 5 min | about 60 min |
 
-That is about 725 CPU-min, or about 90 min on 8 cores when the six pattern runs start first, as
-`signoff/nyacs.toml` orders them. The pattern benches have `minutes = 110` and the threshold
+That is about 725 CPU-min, or about 90 min on 8 cores. The CI run above took 80 minutes, close to
+the 90 minutes that CI may take, so the next change must buy time before it adds runs. The pattern benches have `minutes = 110` and the threshold
 samples `minutes = 60`. The untrimmed patterns at every corner would add about 5 CPU-hours, so they
 are the make target `make untrim` and stay out of CI.

@@ -88,3 +88,17 @@ at reltol 1e-4, then trap at 1e-4, and counted in `reads_run_again`.
 A 100 ns cycle gives a PRE period of exactly 100 ns, so the measured rate falls on either side of
 10 MHz with the interpolation error of the edges. The benches run a 99.5 ns cycle (10.05 MHz), and
 the rate is measured over 100 PRE periods.
+
+## Threshold samples stopped on a crossed decision (open)
+In the CI run 12 of the 40 threshold samples stopped because one column read 0 at a bitline 0.1
+to 2 mV above one it had read as 1. The extractor refuses a column whose decisions are not
+monotonic, which is right for a swapped polarity but too strict for a crossing this close to the
+flip, where the kick and the numerical noise of the decision decide the order. The fix is to
+accept a crossing narrower than the resolution and take the flip in its middle, with a test case
+for it; until then those samples give no figure.
+
+## Wrong bits after VDDL returns (open)
+The power-up bench finishes at ff_hot and fs_hot, and there the first read after VDDL returns gives
+8 wrong bits (one byte) while the peak on WL and PL stays at 0.09 and 0.13 V. At tt, ss_cold and
+sf_cold the run stops with "timestep too small" first. The cause is not found. OK rises 0.1 to 0.2 us
+after VDDL, so the read 20 ns after VDDL is back may still find the strobes blocked.
