@@ -102,3 +102,24 @@ The power-up bench finishes at ff_hot and fs_hot, and there the first read after
 8 wrong bits (one byte) while the peak on WL and PL stays at 0.09 and 0.13 V. At tt, ss_cold and
 sf_cold the run stops with "timestep too small" first. The cause is not found. OK rises 0.1 to 0.2 us
 after VDDL, so the read 20 ns after VDDL is back may still find the strobes blocked.
+
+## Block notes
+
+These failures were met while the blocks were designed on their own benches.
+
+- Level shifter OUT fell in 3.3 ns at ss_cold because OUT was the latch node and the input had to
+  overpower a strong output PMOS. A light internal latch now drives a separate output inverter.
+- `vddl_ok` raised OK to 1.7 V during a 1 us VDDA ramp, because its internal node lagged behind its
+  weak load and OK coupled it down through the hysteresis PMOS. A weak pull-up on OK holds it at
+  0.14 V or below. Its falling trip at ff and fs was 0.57 V, so the load was made stronger and the
+  hysteresis load weaker, which gives 0.60 to 0.62 V.
+- PG and PC took over 10 ns to settle after SEN, because as plain diodes they drift to VDDA between
+  reads. The diode connections now open while SEN is low and the lines hold their levels.
+- SENP jumped about 0.8 V at SEN, because the mirror output switch at the drain left the cascode
+  drain at VDDA. The switch moved to the PMOS source.
+- A trim bias on RBL alone made Vref about 20 mV low. It is split into halves on RBL and RBLB.
+- The ferroelectric model settled on the unstable root Q = 0 at the operating point. It now holds
+  p0 while the analysis is static or at time zero, with `ddt(q)` outside the condition so that the
+  charge does not jump at the first step. `p0` and `fatigue` are instance parameters.
+- The `ov_ctrl` check passed a wrong rule because `alter` with an expression failed silently. The
+  value is computed with `let` first.
