@@ -57,7 +57,7 @@ pending row is not shown yet.
        was the reset value.
      - blocker
      - An output hold latch in ``sense_latch`` keeps Q from one LEN to the next. Benches sample Q
-       70 ns into the cycle, after PRE has risen.
+       97 ns into the cycle, after PRE has risen.
      - ``patterns_tt`` (every read is sampled after PRE)
    * - 7
      - With the bitline held from VOVR and the reference floating, the flip is found at Vref plus

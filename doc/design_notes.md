@@ -82,7 +82,9 @@ node named in the message was always a quiet pin (a0 or pre), so the report poin
 control rather than at a circuit fault. Second-order gear with reltol 1e-4 ran through but took
 about 2.5 times as long. The benches now use `method=trap`, which ran the same sf_cold cycles in
 about 40% of gear's time, and a slice read that still stalls is run again with second-order gear
-at reltol 1e-4, then trap at 1e-4, and counted in `reads_run_again`.
+at reltol 1e-4, then trap at 1e-4, and counted in `reads_run_again`. With trap the margin and
+access benches still stall at sf_cold as SEN rises in the first read, and a trim read of the
+trimmed pattern run stalls there too (open).
 
 ## The measured clock rate sat on the limit
 A 100 ns cycle gives a PRE period of exactly 100 ns, so the measured rate falls on either side of
