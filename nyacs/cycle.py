@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 # 10.05 MHz: the rate measured from the PRE edges stays above 10 MHz whatever their interpolation error.
 PERIOD_NS = 99.5
 EDGE_NS = 0.5
-DRIVER_OHMS = 500  # standard-cell output stage driving the macro's pins
+DRIVER_OHMS = 500  # the tester's source on VOVR
 
 STROBES = ["PRE", "WLE", "PLE", "REFS", "SEN", "LEN", "WB", "WE", "OVREF", "OVEXT"]
 ADDRESS = [f"A{bit}" for bit in range(4)]

@@ -127,7 +127,7 @@ def powerup():
     body += ['echo "wl_pl_peak_v = $&peak"', 'echo "errors = $&errors"', 'echo "bits_read = $&bits_read"']
     save = ["v(vddl)"] + [f"v(xnyacs.{line})" for line in LINES] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS power-up with VDDA first, and VDDL lost in an idle cycle")
-    lines += deck.macro(waves, CHECKERBOARD_ROWS, supplies=(vdda, vddl), gates=True)
+    lines += deck.macro(waves, CHECKERBOARD_ROWS, supplies=(vdda, vddl))
     lines += deck.tran(len(accesses) * cycle.PERIOD_NS)
     return lines + control(body, save)
 
