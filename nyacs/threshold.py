@@ -5,6 +5,7 @@ bitlines, the reference line, LEN and the outputs Q. The bitline and reference v
 the decision (LEN crossing half of VDDA) and the bit is Q at the sample time.
 """
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -17,6 +18,18 @@ class WaveformError(ValueError):
 
 class PolarityError(ValueError):
     """A column that reads 1 for a lower bitline than one that read 0."""
+
+
+class SearchError(WaveformError):
+    """A search that ends before every column's flip is bracketed."""
+
+
+class Flips(list):
+    """Thresholds in column order, with the columns whose flip was taken inside a crossing."""
+
+    def __init__(self, values=()):
+        super().__init__(values)
+        self.crossed = []
 
 
 @dataclass
@@ -82,6 +95,15 @@ def crossing(columns, name, level, after, rising=True):
     raise WaveformError(f"{name} never crosses {level:.3f} V {'up' if rising else 'down'} after {after * 1e9:.2f} ns")
 
 
+def check_reads(reads):
+    for read in reads:
+        if len(read.bits) != COLUMNS or len(read.bitlines) != COLUMNS:
+            raise WaveformError(f"read at {read.forced:.4f} V has {len(read.bits)} bits and "
+                                f"{len(read.bitlines)} bitlines for {COLUMNS} columns")
+        if any(bit not in (0, 1) for bit in read.bits):
+            raise WaveformError(f"read at {read.forced:.4f} V has bits {read.bits}, not 0 or 1")
+
+
 def read_decisions(path, forced, vdda, vddl, start, sample, inside=""):
     """One threshold test read: bitlines and reference at the decision, and the bits latched.
 
@@ -95,20 +117,34 @@ def read_decisions(path, forced, vdda, vddl, start, sample, inside=""):
     return Read(forced, bitlines, reference, bits)
 
 
-def flip_points(reads):
-    """Each column's threshold: halfway between its highest bitline read as 0 and lowest read as 1."""
-    thresholds = []
+def flip_points(reads, resolution=0.0):
+    """Each column's threshold: halfway between its highest bitline read as 0 and lowest read as 1.
+
+    A column can read 0 just above a bitline it read as 1, where kickback and the solver's noise
+    decide the order. Such a crossing is accepted when it is no wider than resolution, and the flip
+    is then the middle of the crossed interval. The columns taken this way are listed in the
+    result's crossed attribute.
+    """
+    if resolution < 0:
+        raise ValueError(f"resolution {resolution} V is negative")
+    check_reads(reads)
+    flips = Flips()
     for column in range(COLUMNS):
         zeros = [read.bitlines[column] for read in reads if read.bits[column] == 0]
         ones = [read.bitlines[column] for read in reads if read.bits[column] == 1]
         if not zeros or not ones:
             raise WaveformError(f"column {column}: reads give only {'ones' if ones else 'zeros'}, no flip found")
-        if max(zeros) >= min(ones):
+        highest_zero, lowest_one = max(zeros), min(ones)
+        if highest_zero >= lowest_one:
             if max(ones) <= min(zeros):
                 raise PolarityError(f"column {column}: reads 1 below {min(zeros):.4f} V and 0 above, polarity swapped")
-            raise PolarityError(f"column {column}: 0 at {max(zeros):.4f} V above a 1 at {min(ones):.4f} V")
-        thresholds.append((max(zeros) + min(ones)) / 2)
-    return thresholds
+            if highest_zero - lowest_one > resolution:
+                raise PolarityError(f"column {column}: 0 at {highest_zero:.4f} V above a 1 at {lowest_one:.4f} V, "
+                                    f"{(highest_zero - lowest_one) * 1e3:.2f} mV crossed, more than "
+                                    f"{resolution * 1e3:g} mV")
+            flips.crossed.append(column)
+        flips.append((highest_zero + lowest_one) / 2)
+    return flips
 
 
 def worst_error(thresholds, midpoint):
@@ -140,3 +176,56 @@ def next_level(reads, low, high, resolution):
         if above - below > widest:
             widest, choice = above - below, (above + below) / 2
     return choice
+
+
+def search_level(reads, centre, span, widest, resolution, most_reads=None):
+    """The VOVR level for the next read of a search that starts near the flips, or None when done.
+
+    The search reads span each side of centre first. A side on which some column has not flipped
+    is doubled away from centre, up to widest. The widest interval still holding a flip is then
+    cut a whole number of resolution steps above its lower end, as near its middle as that allows,
+    because a cut on the step grid leaves no part that needs one more read only for a fraction of
+    a step. The level depends on the reads only as a set, not on their order.
+    """
+    if resolution <= 0 or not 0 < span <= widest:
+        raise ValueError(f"span {span} V, widest {widest} V and resolution {resolution} V do not make a search")
+    check_reads(reads)
+    near = resolution / 100  # a read counts as taken at a level this close to it
+    slack = resolution * 1e-6
+
+    def level_or_limit(level):
+        if most_reads is not None and len(reads) >= most_reads:
+            raise SearchError(f"no bracket within {resolution * 1e3:g} mV after {len(reads)} reads")
+        return level
+
+    # ENDS
+    for side, stray_bit in ((-1, 1), (1, 0)):
+        reach = span
+        while True:
+            level = centre + side * reach
+            taken = [read for read in reads if abs(read.forced - level) < near]
+            if not taken:
+                return level_or_limit(level)
+            stray = [column for column in range(COLUMNS) if any(read.bits[column] == stray_bit for read in taken)]
+            if not stray:
+                break
+            if reach >= widest - slack:
+                raise SearchError(f"column {stray[0]} reads {stray_bit} at {level:.4f} V, {reach * 1e3:g} mV "
+                                  f"{'below' if side < 0 else 'above'} {centre:.4f} V, and does not flip "
+                                  f"within the widest range")
+            reach = min(2 * reach, widest)
+
+    # CUTS
+    # Every column has read 0 at the low end and 1 at the high end by now. A column that reads
+    # 0 above a level it read as 1 has a negative width and needs no more reads.
+    cells = set()
+    for column in range(COLUMNS):
+        below = max(read.forced for read in reads if read.bits[column] == 0)
+        above = min(read.forced for read in reads if read.bits[column] == 1)
+        if above - below > resolution + slack:
+            cells.add((below, above))
+    if not cells:
+        return None
+    below, above = min(cells, key=lambda cell: (cell[0] - cell[1], cell[0]))
+    steps = math.ceil((above - below - slack) / resolution)
+    return level_or_limit(below + steps // 2 * resolution)

@@ -7,12 +7,22 @@ from nyacs import threshold
 CASES = Path(__file__).resolve().parent / "cases" / "threshold"
 KNOWN = [0.990, 0.996, 1.002, 1.005, 1.009, 1.013, 0.982, 1.017]  # as written by make_threshold_cases.py
 LEVELS = [0.900 + 0.004 * step for step in range(31)]
+CROSSED = [0.9818, 0.9822, 1.0082, 1.0098]  # bitlines of crossed_0 to crossed_3
+MIDPOINT = 1.000
+RESOLUTION = 0.004
 
 
 def reads(prefix):
     return [
         threshold.read_decisions(CASES / f"{prefix}_{index:02d}.txt", level, 3.3, 1.2, 1e-9, 50e-9)
         for index, level in enumerate(LEVELS)
+    ]
+
+
+def crossed(indices=range(len(CROSSED))):
+    return [
+        threshold.read_decisions(CASES / f"crossed_{index}.txt", CROSSED[index] - 0.0001, 3.3, 1.2, 1e-9, 50e-9)
+        for index in indices
     ]
 
 
@@ -76,3 +86,131 @@ def test_search_narrows_every_column():
     found = threshold.flip_points(taken)
     for value, expected in zip(found, KNOWN):
         assert abs(value - expected) <= 0.0041
+
+
+# CROSSED DECISIONS
+
+def test_narrow_crossing_gives_its_middle():
+    taken = reads("known") + crossed()
+    for order in (taken, taken[::-1]):
+        found = threshold.flip_points(order, 0.002)
+        assert found.crossed == [4, 6]
+        assert found[4] == pytest.approx(1.0090, abs=2e-5)
+        assert found[6] == pytest.approx(0.9820, abs=2e-5)
+        for column in (0, 1, 2, 3, 5, 7):
+            assert abs(found[column] - KNOWN[column]) <= 0.0021
+
+
+def test_no_crossing_counted_without_one():
+    assert threshold.flip_points(reads("known"), 0.002).crossed == []
+    assert threshold.flip_points(reads("known") + crossed([0, 1]), 0.001).crossed == [6]
+
+
+def test_crossing_wider_than_resolution_fails():
+    taken = reads("known") + crossed()
+    assert threshold.flip_points(taken, 0.0017).crossed == [4, 6]
+    for resolution in (0.0015, 0.0):
+        with pytest.raises(threshold.PolarityError, match="column 4: 0 at 1.0098 V above a 1 at 1.0082 V"):
+            threshold.flip_points(taken, resolution)
+    with pytest.raises(threshold.PolarityError, match="column 4"):
+        threshold.flip_points(taken)
+
+
+def test_swapped_polarity_fails_at_any_resolution():
+    for resolution in (0.002, 1.0):
+        with pytest.raises(threshold.PolarityError, match="column 3: .* polarity swapped"):
+            threshold.flip_points(reads("swapped"), resolution)
+
+
+def test_garbled_read_fails():
+    broken = threshold.Read(0.95, [0.95] * 8, 1.0, [0] * 7)
+    with pytest.raises(threshold.WaveformError, match="7 bits"):
+        threshold.flip_points(reads("known") + [broken], 0.002)
+    with pytest.raises(threshold.WaveformError, match="7 bits"):
+        threshold.search_level([broken], MIDPOINT, 0.012, 0.5, RESOLUTION)
+    with pytest.raises(ValueError, match="negative"):
+        threshold.flip_points(reads("known"), -0.001)
+
+
+# SEARCH NEAR THE FLIP
+
+def slice_read(level, thresholds=KNOWN):
+    """A read of an ideal slice whose bitlines sit 0.1 mV above VOVR at the decision."""
+    bitline = level + 0.0001
+    return threshold.Read(level, [bitline] * 8, MIDPOINT, [int(bitline > value) for value in thresholds])
+
+
+def near_search(thresholds=KNOWN, widest=0.5, resolution=RESOLUTION):
+    taken = []
+    while (level := threshold.search_level(taken, MIDPOINT, 0.012, widest, resolution, most_reads=30)) is not None:
+        taken.append(slice_read(level, thresholds))
+    return taken
+
+
+def former_search(thresholds=KNOWN, span=0.064, resolution=RESOLUTION):
+    """The bench's search before search_level: next_level over a range that doubles on a side
+    whose end has not flipped."""
+    low, high = MIDPOINT - span, MIDPOINT + span
+    taken = []
+    while (level := threshold.next_level(taken, low, high, resolution)) is not None:
+        assert len(taken) < 30
+        taken.append(slice_read(level, thresholds))
+        if level == high and 0 in taken[-1].bits and high - MIDPOINT < 0.5:
+            high = MIDPOINT + 2 * (high - MIDPOINT)
+        if level == low and 1 in taken[-1].bits and MIDPOINT - low < 0.5:
+            low = MIDPOINT - 2 * (MIDPOINT - low)
+    return taken
+
+
+def bracketed(taken, thresholds, resolution):
+    for column, value in enumerate(thresholds):
+        below = max(read.forced for read in taken if read.bits[column] == 0)
+        above = min(read.forced for read in taken if read.bits[column] == 1)
+        assert above - below <= resolution * (1 + 1e-6), f"column {column}: {below} to {above}"
+        assert below <= value - 0.0001 < above
+
+
+def test_search_near_midpoint_takes_fewer_reads():
+    before, after = former_search(), near_search()
+    bracketed(before, KNOWN, RESOLUTION)
+    bracketed(after, KNOWN, RESOLUTION)
+    assert len(after) < len(before), f"{len(after)} reads against {len(before)}"
+    assert len(after) <= 13
+    for value, expected in zip(threshold.flip_points(after, RESOLUTION), KNOWN):
+        assert abs(value - expected) <= RESOLUTION / 2
+
+
+def test_search_widens_to_a_distant_flip():
+    thresholds = list(KNOWN)
+    thresholds[2], thresholds[5] = 1.150, 0.870
+    taken = near_search(thresholds)
+    bracketed(taken, thresholds, RESOLUTION)
+    assert max(read.forced for read in taken) == pytest.approx(MIDPOINT + 0.192)
+    assert min(read.forced for read in taken) == pytest.approx(MIDPOINT - 0.192)
+
+
+def test_search_fails_on_a_column_that_never_flips():
+    high, low = list(KNOWN), list(KNOWN)
+    high[3], low[0] = 1.600, 0.300
+    with pytest.raises(threshold.SearchError, match="column 3 reads 0 at 1.5000 V, 500 mV above"):
+        near_search(high)
+    with pytest.raises(threshold.SearchError, match="column 0 reads 1 at 0.5000 V, 500 mV below"):
+        near_search(low)
+    with pytest.raises(threshold.SearchError, match="column 3 reads 0 at 1.1000 V"):
+        near_search([*KNOWN[:3], 1.120, *KNOWN[4:]], widest=0.1)
+
+
+def test_search_stops_at_its_read_limit():
+    with pytest.raises(threshold.SearchError, match="after 5 reads"):
+        taken = []
+        while (level := threshold.search_level(taken, MIDPOINT, 0.012, 0.5, RESOLUTION, most_reads=5)) is not None:
+            taken.append(slice_read(level))
+
+
+def test_search_level_does_not_depend_on_read_order():
+    taken = near_search()
+    for count in range(len(taken) + 1):
+        level = threshold.search_level(taken[:count], MIDPOINT, 0.012, 0.5, RESOLUTION)
+        assert threshold.search_level(taken[:count][::-1], MIDPOINT, 0.012, 0.5, RESOLUTION) == level
+        if count < len(taken):
+            assert level == taken[count].forced

@@ -10,8 +10,12 @@ THRESHOLDS = [0.990, 0.996, 1.002, 1.005, 1.009, 1.013, 0.982, 1.017]  # volts, 
 REFERENCE = 1.000
 LEVELS = [0.900 + 0.004 * step for step in range(31)]  # forced VOVR levels
 
+# Extra reads next to two flips, each with one decision out of order. Column 4 reads 1 at 1.0082 V
+# and 0 at 1.0098 V (crossed over 1.6 mV), column 6 reads 1 at 0.9818 V and 0 at 0.9822 V (0.4 mV).
+CROSSED = [(0.9818, {6: 1}), (0.9822, {6: 0}), (1.0082, {4: 1}), (1.0098, {4: 0})]  # bitline, forced bits
 
-def table(forced, thresholds=THRESHOLDS, swapped=(), stop_ns=60):
+
+def table(forced, thresholds=THRESHOLDS, swapped=(), stop_ns=60, bits=None):
     names = ["time", "v(len)", "v(rbl)"] + [f"v(bl{c})" for c in range(8)] + [f"v(q{c})" for c in range(8)]
     rows = [" ".join(names)]
     bitline = forced + KICK
@@ -24,6 +28,7 @@ def table(forced, thresholds=THRESHOLDS, swapped=(), stop_ns=60):
         values += [bitline] * 8
         for column, threshold in enumerate(thresholds):
             bit = (bitline < threshold) if column in swapped else (bitline > threshold)
+            bit = (bits or {}).get(column, bit)
             values.append(VDDL if bit and step >= 28 else 0.0)
         rows.append(" ".join(f"{value:.6e}" for value in values))
     return "\n".join(rows) + "\n"
@@ -35,6 +40,8 @@ def main():
         (HERE / f"known_{index:02d}.txt").write_text(table(forced - KICK + 0.0001))
     for index, forced in enumerate(LEVELS):
         (HERE / f"swapped_{index:02d}.txt").write_text(table(forced - KICK + 0.0001, swapped=(3,)))
+    for index, (bitline, bits) in enumerate(CROSSED):
+        (HERE / f"crossed_{index}.txt").write_text(table(bitline - KICK, bits=bits))
     (HERE / "truncated.txt").write_text(table(0.95, stop_ns=27))
     garbled = table(0.95).splitlines()
     garbled[5] = garbled[5].replace("e", "x", 3)
