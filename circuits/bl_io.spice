@@ -1,5 +1,10 @@
 .subckt bl_io BL OVB PRE OV WB DATA REFS VDDA VSS
 
+* LINE CAPACITANCE
+* Stands in for the converter gate, which joins the line only at SEN, so V1 stays below the access
+* device's pass limit at ss_cold. A MIM capacitor is linear, so the reference short lands on the midpoint.
+XCline BL VSS cap_cmim w=2.9u l=2.9u $ 12.6 fF
+
 * DISCHARGE
 XMdischarge BL PRE VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ bitline from VDDA to 10 mV in about 1.2 ns
 

@@ -1,8 +1,15 @@
-.subckt col_vi BL SEN PG PC SENP VDDA VSS
+.subckt col_vi BL SEN SENB NB G PG PC SENP VDDA VSS
+
+* GATE SWITCH
+* The converter gate joins the line only at SEN, after the reference short, so no line carries the
+* gate's nonlinear capacitance while the cells develop their signal. Between reads the gate rests
+* at NB, near Vref, which keeps the charge shared at SEN small. Every line has the same pair.
+XG BL SEN G VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; settles 25 fF of gate in under 0.5 ns
+XGR G SENB NB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u   ; rest level
 
 * CONVERTER
-XN D BL VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; unit, as in ref_vi
-XS SENP SEN D VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; SEN cascode
+XN D G VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; unit, as in ref_vi
+XS SENP SEN D VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; SEN switch
 
 * REFERENCE COPY
 * PG and PC stay biased between reads, so the copy is cut at its source. A switch at the drain
@@ -11,7 +18,9 @@ XE E SENB VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XP X PG E VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; mirror unit, as in ref_vi
 XC SENP PC X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode unit
 
-* SEN INVERTER
-XIN SENB SEN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XIP SENB SEN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* COPY START LEVEL
+* X rests on PC while SEN is low. The cascode is then off, so no current reaches SENP, and every
+* read starts the copy from the same level. Left floating, X kept the last read's data and the
+* copy lagged the converter at SEN.
+XX X SENB PC VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends col_vi

@@ -1,5 +1,5 @@
 .subckt columns VDDA VDDL VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14 PL15 PRE REFS SEN LEN WB WE OVREF
++ PL0 PL1 PL2 PL3 PL4 PL5 PL6 PL7 PL8 PL9 PL10 PL11 PL12 PL13 PL14 PL15 PRE CLAMP REFS SEN LEN WB WE OVREF
 + OVEXT D0 D1 D2 D3 D4 D5 D6 D7 TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1 TB1_2 TB1_3 TB2_0 TB2_1 TB2_2
 + TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1 TB5_2 TB5_3 TB6_0 TB6_1 TB6_2
 + TB6_3 TB7_0 TB7_1 TB7_2 TB7_3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VOVR
@@ -36,21 +36,24 @@ Xshort RBL RBLB REFS VDDA VSS ref_io
 Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1 TB1_2 TB1_3
 + TB2_0 TB2_1 TB2_2 TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1 TB5_2 TB5_3
 + TB6_0 TB6_1 TB6_2 TB6_3 TB7_0 TB7_1 TB7_2 TB7_3 SENP0 SENP1 SENP2 SENP3 SENP4 SENP5 SENP6 SENP7
-+ VDDA VSS sense_core
++ NB VDDA VSS sense_core
 
 * LATCHES
-Xlatch0 SENP0 PRE LEN WE D0 DATA0 Q0 VDDA VDDL VSS sense_latch
-Xlatch1 SENP1 PRE LEN WE D1 DATA1 Q1 VDDA VDDL VSS sense_latch
-Xlatch2 SENP2 PRE LEN WE D2 DATA2 Q2 VDDA VDDL VSS sense_latch
-Xlatch3 SENP3 PRE LEN WE D3 DATA3 Q3 VDDA VDDL VSS sense_latch
-Xlatch4 SENP4 PRE LEN WE D4 DATA4 Q4 VDDA VDDL VSS sense_latch
-Xlatch5 SENP5 PRE LEN WE D5 DATA5 Q5 VDDA VDDL VSS sense_latch
-Xlatch6 SENP6 PRE LEN WE D6 DATA6 Q6 VDDA VDDL VSS sense_latch
-Xlatch7 SENP7 PRE LEN WE D7 DATA7 Q7 VDDA VDDL VSS sense_latch
+Xclampd CLAMP CLAMPD VDDA VSS clamp_delay
+Xlatch0 SENP0 CLAMP CLAMPD SEN LEN WE D0 DATA0 Q0 NB VDDA VDDL VSS sense_latch
+Xlatch1 SENP1 CLAMP CLAMPD SEN LEN WE D1 DATA1 Q1 NB VDDA VDDL VSS sense_latch
+Xlatch2 SENP2 CLAMP CLAMPD SEN LEN WE D2 DATA2 Q2 NB VDDA VDDL VSS sense_latch
+Xlatch3 SENP3 CLAMP CLAMPD SEN LEN WE D3 DATA3 Q3 NB VDDA VDDL VSS sense_latch
+Xlatch4 SENP4 CLAMP CLAMPD SEN LEN WE D4 DATA4 Q4 NB VDDA VDDL VSS sense_latch
+Xlatch5 SENP5 CLAMP CLAMPD SEN LEN WE D5 DATA5 Q5 NB VDDA VDDL VSS sense_latch
+Xlatch6 SENP6 CLAMP CLAMPD SEN LEN WE D6 DATA6 Q6 NB VDDA VDDL VSS sense_latch
+Xlatch7 SENP7 CLAMP CLAMPD SEN LEN WE D7 DATA7 Q7 NB VDDA VDDL VSS sense_latch
 
 * STROBE WIRES
 * Each strobe crosses ten columns, about 100 um at 0.2 fF/um
 Cwire_pre PRE VSS 20f
+Cwire_clamp CLAMP VSS 20f
+Cwire_clampd CLAMPD VSS 20f
 Cwire_refs REFS VSS 20f
 Cwire_sen SEN VSS 20f
 Cwire_len LEN VSS 20f

@@ -1,4 +1,4 @@
-.subckt nyacs VDDA VDDL VSS A0 A1 A2 A3 PRE WLE PLE REFS SEN LEN WB WE OVREF OVEXT D0 D1 D2 D3 D4 D5
+.subckt nyacs VDDA VDDL VSS A0 A1 A2 A3 PRE CLAMP WLE PLE REFS SEN LEN WB WE OVREF OVEXT D0 D1 D2 D3 D4 D5
 + D6 D7 T0_0 T0_1 T0_2 T0_3 T1_0 T1_1 T1_2 T1_3 T2_0 T2_1 T2_2 T2_3 T3_0 T3_1 T3_2 T3_3 T4_0 T4_1
 + T4_2 T4_3 T5_0 T5_1 T5_2 T5_3 T6_0 T6_1 T6_2 T6_3 T7_0 T7_1 T7_2 T7_3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 VOVR
 + row0=256 row1=256 row2=256 row3=256 row4=256 row5=256 row6=256 row7=256 row8=256 row9=256
@@ -13,6 +13,7 @@ Xls_a1 A1 a1_hv a1_hvb ok VDDL VDDA VSS level_shifter
 Xls_a2 A2 a2_hv a2_hvb ok VDDL VDDA VSS level_shifter
 Xls_a3 A3 a3_hv a3_hvb ok VDDL VDDA VSS level_shifter
 Xls_pre PRE pre_hv_raw pre_hv_rawb ok VDDL VDDA VSS level_shifter
+Xls_clamp CLAMP clamp_hv_raw clamp_hv_rawb ok VDDL VDDA VSS level_shifter
 Xls_wle WLE wle_hv wle_b ok VDDL VDDA VSS level_shifter
 Xls_ple PLE ple_hv ple_b ok VDDL VDDA VSS level_shifter
 Xls_refs REFS refs_hv refs_b ok VDDL VDDA VSS level_shifter
@@ -63,8 +64,9 @@ Xls_t7_1 T7_1 t7_1_hv tb7_1 ok VDDL VDDA VSS level_shifter
 Xls_t7_2 T7_2 t7_2_hv tb7_2 ok VDDL VDDA VSS level_shifter
 Xls_t7_3 T7_3 t7_3_hv tb7_3 ok VDDL VDDA VSS level_shifter
 
-* PRECHARGE HELD ON WHILE VDDL IS LOW
+* PRECHARGE AND CLAMP HELD ON WHILE VDDL IS LOW
 Xpre pre_hv_rawb ok pre_hv VDDA VSS pre_gate
+Xclamp clamp_hv_rawb ok clamp_hv VDDA VSS pre_gate
 
 * ROW DECODER
 Xdec a0_hv a0_hvb a1_hv a1_hvb a2_hv a2_hvb a3_hv a3_hvb wle_hv ple_hv wl0 wl1 wl2 wl3 wl4 wl5 wl6
@@ -74,7 +76,7 @@ Xdec a0_hv a0_hvb a1_hv a1_hvb a2_hv a2_hvb a3_hv a3_hvb wle_hv ple_hv wl0 wl1 w
 * COLUMN BLOCK
 * The trim DACs take the active-low bits, so OUT of each trim level shifter is left unloaded.
 Xcols VDDA VDDL VSS wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pl0 pl1
-+ pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pl12 pl13 pl14 pl15 pre_hv refs_hv sen_hv len_hv wb_hv
++ pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pl12 pl13 pl14 pl15 pre_hv clamp_hv refs_hv sen_hv len_hv wb_hv
 + we_hv ovref_hv ovext_hv d0_hv d1_hv d2_hv d3_hv d4_hv d5_hv d6_hv d7_hv tb0_0 tb0_1 tb0_2 tb0_3
 + tb1_0 tb1_1 tb1_2 tb1_3 tb2_0 tb2_1 tb2_2 tb2_3 tb3_0 tb3_1 tb3_2 tb3_3 tb4_0 tb4_1 tb4_2 tb4_3
 + tb5_0 tb5_1 tb5_2 tb5_3 tb6_0 tb6_1 tb6_2 tb6_3 tb7_0 tb7_1 tb7_2 tb7_3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
@@ -101,6 +103,7 @@ Cwire_pin_a1 A1 VSS 20f
 Cwire_pin_a2 A2 VSS 20f
 Cwire_pin_a3 A3 VSS 20f
 Cwire_pin_pre PRE VSS 20f
+Cwire_pin_clamp CLAMP VSS 20f
 Cwire_pin_wle WLE VSS 20f
 Cwire_pin_ple PLE VSS 20f
 Cwire_pin_refs REFS VSS 20f

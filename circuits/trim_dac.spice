@@ -1,4 +1,4 @@
-.subckt trim_dac TB0 TB1 TB2 TB3 BL TG SEN SENB SENP VDDA VSS
+.subckt trim_dac TB0 TB1 TB2 TB3 G TG SEN SENB SENP VDDA VSS
 
 * ENABLE
 XEN T SENB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  ; on only while SEN is high
@@ -11,14 +11,14 @@ XB3 A3 TB3 T VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=
 
 * BINARY SOURCES
 * Switches sit above the sources, so no node on the SENP side is left at VDDA between reads.
-XA0 SENP TG A0 VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; 1 LSB, 1/16 of the TG diode, gm/ID 12 at 0.8 uA/um
+XA0 SENP TG A0 VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; 1 LSB, 1/16 of the TG diode, gm/ID 14 at 0.53 uA/um
 XA1 SENP TG A1 VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  ; 2 LSB
 XA2 SENP TG A2 VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u  ; 4 LSB
 XA3 SENP TG A3 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u  ; 8 LSB
 
 * FIXED SINK
-* The sink converts the column's own bitline, so it equals 8 LSB at the threshold and tracks the
-* converter over corners. Its gate load is repeated on RBL and RBLB by the trim bias halves.
-XK K BL VSS VSS sg13_hv_nmos w=0.4u l=2u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u       ; 8 LSB, a fifth of a converter unit, gm/ID 5 as the converter
-XKS SENP SEN K VSS sg13_hv_nmos w=0.4u l=0.45u ng=1 as=0.14p ad=0.14p ps=1.48u pd=1.48u  ; SEN switch
+* The sink converts the column's own converter gate, so it equals 8 LSB at the threshold and tracks
+* the converter over corners. Its gate load is repeated on G1 and G0 by the trim bias halves.
+XK K G VSS VSS sg13_hv_nmos w=0.32u l=2u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u      ; 8 LSB, 0.16 of a converter unit, so 1 LSB is 4 mV at gm/ID 5
+XKS SENP SEN K VSS sg13_hv_nmos w=0.32u l=0.45u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u  ; SEN switch
 .ends trim_dac

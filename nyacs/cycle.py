@@ -7,7 +7,7 @@ PERIOD_NS = 99.5
 EDGE_NS = 0.5
 DRIVER_OHMS = 500  # the tester's source on VOVR
 
-STROBES = ["PRE", "WLE", "PLE", "REFS", "SEN", "LEN", "WB", "WE", "OVREF", "OVEXT"]
+STROBES = ["PRE", "CLAMP", "WLE", "PLE", "REFS", "SEN", "LEN", "WB", "WE", "OVREF", "OVEXT"]
 ADDRESS = [f"A{bit}" for bit in range(4)]
 DATA = [f"D{column}" for column in range(8)]
 TRIM = [f"T{column}_{bit}" for column in range(8) for bit in range(4)]
@@ -17,35 +17,44 @@ PORTS = ["VDDA", "VDDL", "VSS"] + ADDRESS + STROBES + DATA + TRIM + OUTPUTS + ["
 # on and off times within a cycle, in ns
 WINDOWS = {
     "WLE": (8, 85),
-    "PLE": (10, 55),
-    "REFS": (18, 32),
-    "LEN": (26, 74),  # falls before PRE rises, so the latch lets go before its precharge
-    "WB": (32, 75),
+    "PLE": (10, 60),
+    "REFS": (18, 37),
+    "LEN": (31, 74),  # falls before PRE rises, so the latch lets go before its precharge
+    "WB": (37, 75),
 }
-SENSE = (20, 32)
-WRITE = (20, 32)
-OVERWRITE_REFERENCE = (18, 32)
+SENSE = (20, 37)
+WRITE = (28, 37)  # after CLAMP lets go of the latch nodes
+MODIFY_WRITE = (37, 45)  # overpowers the latch after Q has loaded the read data
+MODIFY_SAMPLE_NS = 36  # Q holds the read data from LEN until the write
+OVERWRITE_REFERENCE = (12, 19.5)  # with REFS, so the cells settle at the joined level before the lines float
 FORCE = (10, 17)
 PRECHARGE_END = 8
 PRECHARGE_START = 75
+RELEASE_NS = 28  # CLAMP falls: the sense nodes integrate the settled currents until LEN
 SAMPLE_NS = 97  # Q is sampled at the end of the cycle, after PRE, as the logic samples it
-DECISION_NS = 26  # LEN rises: the latch decides
+TAKEN_NS = 19.9  # the converter gates join the lines at SEN, so line levels are read just before
 
 
 @dataclass
 class Access:
-    kind: str  # read, write, trim, threshold
+    kind: str  # read, write, modify (a read, then a write of `written` in the same cycle), trim, threshold
     row: int
     data: int = 0  # written byte, or byte expected by a read
     check: bool = True
+    written: int = 0  # byte that a modify writes
 
     def __post_init__(self):
-        if self.kind not in ("read", "write", "trim", "threshold"):
+        if self.kind not in ("read", "write", "modify", "trim", "threshold"):
             raise ValueError(f"unknown access kind {self.kind!r}")
         if not 0 <= self.row < 16:
             raise ValueError(f"row {self.row} outside 0..15")
-        if not 0 <= self.data < 256:
-            raise ValueError(f"data {self.data} outside one byte")
+        if not 0 <= self.data < 256 or not 0 <= self.written < 256:
+            raise ValueError(f"data {self.data} or {self.written} outside one byte")
+
+    @property
+    def sample_ns(self):
+        """When Q holds this access's read data, from the start of its cycle."""
+        return MODIFY_SAMPLE_NS if self.kind == "modify" else SAMPLE_NS
 
 
 @dataclass
@@ -84,6 +93,7 @@ def stimulus(accesses, trim_codes=None, start_ns=0.0):
     for name in STROBES + ADDRESS + DATA:
         waves.points[name] = [(0.0, 0)]
     waves.points["PRE"] = [(0.0, 1)]
+    waves.points["CLAMP"] = [(0.0, 1)]
     for column, code in enumerate(codes):
         for bit in range(4):
             waves.points[f"T{column}_{bit}"] = [(0.0, (code >> bit) & 1)]
@@ -94,11 +104,15 @@ def stimulus(accesses, trim_codes=None, start_ns=0.0):
             continue
         for bit in range(4):
             waves.level(f"A{bit}", base, (access.row >> bit) & 1)
-        if access.kind == "write":
+        if access.kind in ("write", "modify"):
+            written = access.data if access.kind == "write" else access.written
             for column in range(8):
-                waves.level(f"D{column}", base, (access.data >> column) & 1)
+                waves.level(f"D{column}", base, (written >> column) & 1)
         waves.level("PRE", base + PRECHARGE_END, 0)
+        waves.level("CLAMP", base + RELEASE_NS, 0)
         for name, (on, off) in WINDOWS.items():
+            if access.kind == "trim" and name == "REFS":
+                on = OVERWRITE_REFERENCE[0]
             waves.level(name, base + on, 1)
             waves.level(name, base + off, 0)
         if access.kind == "write":
@@ -107,6 +121,9 @@ def stimulus(accesses, trim_codes=None, start_ns=0.0):
         else:
             waves.level("SEN", base + SENSE[0], 1)
             waves.level("SEN", base + SENSE[1], 0)
+        if access.kind == "modify":
+            waves.level("WE", base + MODIFY_WRITE[0], 1)
+            waves.level("WE", base + MODIFY_WRITE[1], 0)
         if access.kind == "trim":
             waves.level("OVREF", base + OVERWRITE_REFERENCE[0], 1)
             waves.level("OVREF", base + OVERWRITE_REFERENCE[1], 0)
@@ -114,6 +131,7 @@ def stimulus(accesses, trim_codes=None, start_ns=0.0):
             waves.level("OVEXT", base + FORCE[0], 1)
             waves.level("OVEXT", base + FORCE[1], 0)
         waves.level("PRE", base + PRECHARGE_START, 1)
+        waves.level("CLAMP", base + PRECHARGE_START, 1)
     return waves
 
 
@@ -132,10 +150,11 @@ PATTERNS = {
 
 
 def pattern_accesses(names=tuple(PATTERNS)):
-    """Every pattern written to all 16 rows and read back."""
-    accesses = []
-    for name in names:
-        rows = PATTERNS[name]
-        accesses += [Access("write", row, rows[row]) for row in range(16)]
-        accesses += [Access("read", row, rows[row]) for row in range(16)]
+    """Every pattern written to all 16 rows and read back. Each pattern is read in the cycle that
+    writes the next, so four patterns take 80 cycles."""
+    patterns = [PATTERNS[name] for name in names]
+    accesses = [Access("write", row, patterns[0][row]) for row in range(16)]
+    for rows, following in zip(patterns, patterns[1:]):
+        accesses += [Access("modify", row, rows[row], written=following[row]) for row in range(16)]
+    accesses += [Access("read", row, patterns[-1][row]) for row in range(16)]
     return accesses

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = [
     "fe_cell", "level_shifter", "vddl_ok", "row_decoder", "ref_vi", "col_vi", "trim_dac",
-    "sense_latch", "bl_io", "ref_io", "ov_ctrl", "ovr_switch", "pre_gate",
+    "sense_latch", "clamp_delay", "bl_io", "ref_io", "ov_ctrl", "ovr_switch", "pre_gate",
 ]
 PARENTS = ["fe_array", "sense_core", "columns", "nyacs"]  # included by every deck, in this order
 Q_LOAD_FF = 10  # standard-cell input and wire on each Q
@@ -99,9 +99,9 @@ def sample_checks(accesses, start_ns=0.0):
         "let bits_read = 0",
     ]
     for index, access in enumerate(accesses):
-        if access is None or access.kind != "read" or not access.check:
+        if access is None or access.kind not in ("read", "modify") or not access.check:
             continue
-        at = start_ns + index * cycle.PERIOD_NS + cycle.SAMPLE_NS
+        at = start_ns + index * cycle.PERIOD_NS + access.sample_ns
         for column in range(8):
             name = f"q{index}_{column}"
             expected = (access.data >> column) & 1
@@ -111,7 +111,7 @@ def sample_checks(accesses, start_ns=0.0):
     return lines
 
 
-SLICE_STROBES = ["PRE", "REFS", "SEN", "LEN", "WB", "WE", "OVREF", "OVEXT"]
+SLICE_STROBES = ["PRE", "CLAMP", "REFS", "SEN", "LEN", "WB", "WE", "OVREF", "OVEXT"]
 SLICE_PORTS = (["VDDA", "VDDL", "VSS"] + [f"WL{row}" for row in range(16)] + [f"PL{row}" for row in range(16)]
                + SLICE_STROBES + cycle.DATA + [f"TB{column}_{bit}" for column in range(8) for bit in range(4)]
                + cycle.OUTPUTS + ["VOVR"])
@@ -133,7 +133,8 @@ def sense_slice(waves, rows, codes, vovr, row=0):
         for bit in range(4):
             high = (code >> bit) & 1
             lines.append(f"Vtrimb_{column}_{bit} tb{column}_{bit} 0 dc {'0' if high else '{vdd}'}")
-    lines += ["", "* FORCING LEVEL", f"Vdrv_vovr vovr_drv 0 dc {vovr}", f"Rdrv_vovr vovr_drv vovr {cycle.DRIVER_OHMS}"]
+    source = vovr if vovr.startswith("pwl") else f"dc {vovr}"
+    lines += ["", "* FORCING LEVEL", f"Vdrv_vovr vovr_drv 0 {source}", f"Rdrv_vovr vovr_drv vovr {cycle.DRIVER_OHMS}"]
     lines += ["", "* OUTPUT LOADS"] + [f"Cload_q{column} q{column} 0 {Q_LOAD_FF}f" for column in range(8)]
     nodes = []
     for port in SLICE_PORTS:

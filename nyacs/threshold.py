@@ -104,15 +104,21 @@ def check_reads(reads):
             raise WaveformError(f"read at {read.forced:.4f} V has bits {read.bits}, not 0 or 1")
 
 
-def read_decisions(path, forced, vdda, vddl, start, sample, inside=""):
-    """One threshold test read: bitlines and reference at the decision, and the bits latched.
+def read_decisions(path, forced, vdda, vddl, start, sample, inside="", taken=None):
+    """One threshold test read: bitlines and reference, and the bits latched.
 
-    inside is the instance path of the bitlines and RBL (such as "xcols."); LEN and Q are the bench's.
+    The lines are read at `taken` (the instant the converters take them), or at the decision (LEN
+    crossing half of VDDA) when it is None. inside is the instance path of the bitlines and RBL (such
+    as "xcols."); LEN and Q are the bench's.
     """
     columns = load_table(path)
     decision = crossing(columns, "v(len)", vdda / 2, start)
-    bitlines = [value_at(columns, f"v({inside}bl{column})", decision) for column in range(COLUMNS)]
-    reference = value_at(columns, f"v({inside}rbl)", decision)
+    if taken is None:
+        taken = decision
+    elif taken >= decision:
+        raise WaveformError(f"lines taken at {taken * 1e9:.2f} ns, after the decision at {decision * 1e9:.2f} ns")
+    bitlines = [value_at(columns, f"v({inside}bl{column})", taken) for column in range(COLUMNS)]
+    reference = value_at(columns, f"v({inside}rbl)", taken)
     bits = [int(value_at(columns, f"v(q{column})", sample) > vddl / 2) for column in range(COLUMNS)]
     return Read(forced, bitlines, reference, bits)
 

@@ -7,12 +7,12 @@ from pathlib import Path
 from . import cycle, deck, ngspice, threshold
 from .cycle import Access
 
-STOP_NS = 33.0
-SAMPLE_NS = 32.0  # the hold latch has Q by now, 6 ns after LEN
-SPAN_V = 0.064  # searched each side of the midpoint before trim
-RESOLUTION_V = 0.004  # one trim LSB; the trimmed flip is known to 2 mV
+STOP_NS = 38.0
+SAMPLE_NS = 37.0  # the hold latch has Q by now, 6 ns after LEN
+SPAN_V = 0.012  # first bracket each side of the expected flip
+RESOLUTION_V = 0.004  # one trim LSB, so the trimmed flip is known to 2 mV
 UNTRIMMED_RESOLUTION_V = 0.008  # the untrimmed flip is printed only, to 4 mV
-TRIM_REACH_V = 0.06  # how far the full trim range can move a flip, with the largest LSB seen
+CROSSING_V = 0.002  # decisions that cross over no wider than this next to a flip are taken at its middle
 WIDEST_V = 0.5
 MOST_READS = 30  # a search
 TRIM_TEMP, TRIM_VDD, TRIM_VDDL = 25, 3.3, 1.2
@@ -34,16 +34,30 @@ class Slice:
         self.retries = 0
         self.forcing_error = 0.0  # worst |data bitline - VOVR| at the release
         self.reference_at_release = []  # RBL at the release, read by read
+        self.crossed = 0  # columns whose flip was taken in the middle of a narrow crossing
 
-    def read(self, kind, codes, vovr=0.0, conditions=None):
-        """One read of the slice; returns the decisions read from its waveform table."""
+    def read(self, kind, codes, vovr=0.0, conditions=None, before=None, before_levels=None, start_levels=None):
+        """One read of the slice, after the accesses in before (one a cycle, forced from before_levels);
+        the decisions of the last."""
         self.reads += 1
         name = f"read{self.reads:03d}"
-        waves = cycle.stimulus([Access(kind, 0, check=False)], codes)
+        accesses = list(before or []) + [Access(kind, 0, check=False)]
+        start = (len(accesses) - 1) * cycle.PERIOD_NS
+        waves = cycle.stimulus(accesses, codes)
         temp, vdd, vddl = conditions or (None, None, None)
         lines = deck.command_header(f"NYACS sense slice, {kind} read", temp, vdd, vddl)
-        lines += deck.sense_slice(waves, ROWS, codes, f"{vovr:.5f}")
-        lines += deck.tran(STOP_NS, 1)
+        levels = list(before_levels or [0.0] * (len(accesses) - 1)) + [vovr]
+        source = f"{vovr:.5f}"
+        if len(levels) > 1:
+            steps = [f"0 {levels[0]:.5f}"]
+            for index, level in enumerate(levels[1:], start=1):
+                edge = index * cycle.PERIOD_NS - 5
+                steps.append(f"{edge:g}n {levels[index - 1]:.5f} {edge + 1:g}n {level:.5f}")
+            source = "pwl(" + " ".join(steps) + ")"
+        lines += deck.sense_slice(waves, ROWS, codes, source)
+        if start_levels:
+            lines += ["", "* START LEVELS", ".ic " + " ".join(f"v({node})={level}" for node, level in start_levels.items())]
+        lines += deck.tran(start + STOP_NS, 1)
         lines += ["", ".control", "save " + " ".join(SAVE + ["v(vdda)", "v(vddl)", "v(temperature)"]), "run",
                   "meas tran vdda_level find v(vdda) at=1n", "meas tran vddl_level find v(vddl) at=1n",
                   "meas tran temp_c find v(temperature) at=1n",
@@ -63,11 +77,12 @@ class Slice:
                 if attempt == len(TIGHTER):
                     raise
         table = self.folder / f"{name}.txt"
-        read = threshold.read_decisions(table, vovr, figures["vdda_level"], figures["vddl_level"], 0.0,
-                                        SAMPLE_NS * 1e-9, inside="xcols.")
+        read = threshold.read_decisions(table, vovr, figures["vdda_level"], figures["vddl_level"], start * 1e-9,
+                                        (start + SAMPLE_NS) * 1e-9, inside="xcols.",
+                                        taken=(start + cycle.TAKEN_NS) * 1e-9)
         if kind in ("read", "threshold"):
             columns = threshold.load_table(table)
-            release = RELEASE_NS * 1e-9
+            release = (start + RELEASE_NS) * 1e-9
             self.reference_at_release.append(threshold.value_at(columns, "v(xcols.rbl)", release))
             if kind == "threshold":
                 for column in range(8):
@@ -85,23 +100,17 @@ class Slice:
             codes = [code if kept else code & ~(1 << bit) for code, kept in zip(trial, read.bits)]
         return codes, temperature
 
-    def search(self, codes, centre, span, resolution):
-        """Every column's flip within resolution. The range starts at span each side of centre and
-        doubles on a side where some column has not flipped, up to WIDEST_V."""
-        low, high = centre - span, centre + span
-        taken = []
-        while True:
-            level = threshold.next_level(taken, low, high, resolution)
-            if level is None:
-                return threshold.flip_points(taken)
-            if len(taken) == MOST_READS:
-                raise threshold.WaveformError(f"no bracket within {resolution * 1e3:g} mV after {MOST_READS} reads")
-            read, _ = self.read("threshold", codes, level)
-            taken.append(read)
-            if read.forced == high and 0 in read.bits and high - centre < WIDEST_V:
-                high = centre + 2 * (high - centre)
-            if read.forced == low and 1 in read.bits and centre - low < WIDEST_V:
-                low = centre - 2 * (centre - low)
+    def search(self, codes, midpoint, resolution, **read_options):
+        """Every column's flip within resolution, from a first read with VOVR at the midpoint. The lines
+        drift from VOVR after OVEXT lets go, so the search is centred on the midpoint less that drift."""
+        first, _ = self.read("threshold", codes, midpoint, **read_options)
+        centre = midpoint - (sum(first.bitlines) / len(first.bitlines) - midpoint)
+        taken = [first]
+        while (level := threshold.search_level(taken, centre, SPAN_V, WIDEST_V, resolution, MOST_READS)) is not None:
+            taken.append(self.read("threshold", codes, level, **read_options)[0])
+        found = threshold.flip_points(taken, CROSSING_V)
+        self.crossed += len(found.crossed)
+        return found
 
 
 def main():
@@ -116,6 +125,7 @@ def main():
     print(f"v1 = {v1:.5f}")
     print(f"v0 = {v0:.5f}")
     print(f"midpoint_v = {midpoint:.5f}")
+    print(f"reference_offset_mv = {(read.reference - midpoint) * 1e3:.2f}")
     print(f"run_temp_c = {figures['temp_c']:g}")
 
     # TRIM AT 25 C AND 3.3 V
@@ -125,17 +135,15 @@ def main():
     print(f"trim_temp_c = {trim_temperature:g}")
 
     # THRESHOLDS
-    # The trimmed search starts around the untrimmed flips, which the trim can move by TRIM_REACH_V.
-    untrimmed = slice_.search([8] * 8, midpoint, SPAN_V, UNTRIMMED_RESOLUTION_V)
-    centre = (max(untrimmed) + min(untrimmed)) / 2
-    span = (max(untrimmed) - min(untrimmed)) / 2 + TRIM_REACH_V
-    trimmed = slice_.search(codes, centre, span, RESOLUTION_V)
+    untrimmed = slice_.search([8] * 8, midpoint, UNTRIMMED_RESOLUTION_V)
+    trimmed = slice_.search(codes, midpoint, RESOLUTION_V)
     for label, found in (("untrimmed", untrimmed), ("trimmed", trimmed)):
         error, column = threshold.worst_error(found, midpoint)
         for index, value in enumerate(found):
             print(f"{label}_column{index}_mv = {(value - midpoint) * 1e3:.2f}")
         print(f"{label}_error_mv = {error * 1e3:.2f}")
         print(f"{label}_worst_column = {column}")
+    print(f"crossed_columns = {slice_.crossed}")
     print(f"reads = {slice_.reads}")
     print(f"reads_run_again = {slice_.retries}")
 

@@ -42,7 +42,7 @@ def margin():
     waves = cycle.stimulus(accesses)
     body = deck.sample_checks(accesses) + ["let one = 10", "let zero = 10"]
     for index, access in enumerate(accesses):
-        at = index * cycle.PERIOD_NS + cycle.DECISION_NS
+        at = index * cycle.PERIOD_NS + cycle.TAKEN_NS
         body.append(f"meas tran vref{index} find v(xnyacs.xcols.rbl) at={at:g}n")
         for column in range(8):
             name = f"bl{index}_{column}"
@@ -58,7 +58,7 @@ def margin():
     ]
     save = ["v(vddl)", "v(xnyacs.xcols.rbl)"] + [f"v(xnyacs.xcols.bl{column})" for column in range(8)]
     save += [f"v(q{column})" for column in range(8)]
-    lines = deck.header("NYACS read margins at the decision, checkerboard and inverse rows")
+    lines = deck.header("NYACS read margins as the converters take the lines, checkerboard and inverse rows")
     lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(2 * cycle.PERIOD_NS)
     return lines + control(body, save)
 

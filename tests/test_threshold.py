@@ -214,3 +214,29 @@ def test_search_level_does_not_depend_on_read_order():
         assert threshold.search_level(taken[:count][::-1], MIDPOINT, 0.012, 0.5, RESOLUTION) == level
         if count < len(taken):
             assert level == taken[count].forced
+
+
+def lines_step_table(path):
+    names = ["time", "v(len)", "v(rbl)"] + [f"v(bl{c})" for c in range(8)] + [f"v(q{c})" for c in range(8)]
+    rows = [" ".join(names)]
+    for step in (0, 19, 20, 21, 26, 27, 40):
+        line = 1.0 if step <= 19 else 1.2
+        enable = 3.3 if step >= 27 else 0.0
+        rows.append(" ".join(f"{value:.6e}" for value in [step * 1e-9, enable, line] + [line] * 8 + [0.0] * 8))
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_lines_read_when_taken_not_at_len(tmp_path):
+    table = lines_step_table(tmp_path / "step.txt")
+    taken = threshold.read_decisions(table, 1.0, 3.3, 1.2, 1e-9, 35e-9, taken=19e-9)
+    late = threshold.read_decisions(table, 1.0, 3.3, 1.2, 1e-9, 35e-9)
+    assert taken.bitlines[5] == pytest.approx(1.0)
+    assert taken.reference == pytest.approx(1.0)
+    assert late.bitlines[5] == pytest.approx(1.2)
+
+
+def test_lines_taken_after_the_decision_fail(tmp_path):
+    table = lines_step_table(tmp_path / "step.txt")
+    with pytest.raises(threshold.WaveformError, match="after the decision"):
+        threshold.read_decisions(table, 1.0, 3.3, 1.2, 1e-9, 35e-9, taken=30e-9)

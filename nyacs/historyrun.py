@@ -1,0 +1,57 @@
+import os
+import sys
+
+from . import cycle, ngspice, threshold
+from .cycle import Access
+from .thresholdrun import Slice
+
+RESOLUTION_V = 0.0005
+SPAN_V = 0.004
+WIDEST_V = 0.064
+MOST_READS = 24
+AWAY_V = 0.2  # a previous read this far from the flip gives every column the same decision
+HELD = ["xcols.xcore.pg", "xcols.xcore.pc", "xcols.xcore.tg"]
+
+
+def flips(slice_, centre, **read_options):
+    taken = []
+    while (level := threshold.search_level(taken, centre, SPAN_V, WIDEST_V, RESOLUTION_V, MOST_READS)) is not None:
+        taken.append(slice_.read("threshold", [8] * 8, level, **read_options)[0])
+    found = threshold.flip_points(taken, RESOLUTION_V)
+    slice_.crossed += len(found.crossed)
+    return found
+
+
+def main():
+    slice_ = Slice(os.environ.get("SIGNOFF_DIR", "."))
+    read, figures = slice_.read("read", [8] * 8)
+    vdda = figures["vdda_level"]
+
+    # HISTORIES
+    # The reference history is a previous threshold read that every column decides as a 1. The
+    # others start after the opposite decision, and with the bias lines at 0 V and at VDDA.
+    centre = read.reference
+    reference = flips(slice_, centre, before=[Access("threshold", 0, check=False)], before_levels=[centre + AWAY_V])
+    centre = sum(reference) / len(reference)
+    histories = {
+        "after_zeros": dict(before=[Access("threshold", 0, check=False)], before_levels=[centre - AWAY_V]),
+        "cold_0v": dict(start_levels={node: 0 for node in HELD}),
+        "cold_vdda": dict(start_levels={node: f"{vdda:.3f}" for node in HELD}),
+    }
+    worst = 0.0
+    for name, options in histories.items():
+        found = flips(slice_, centre, **options)
+        shifts = [(value - base) * 1e3 for value, base in zip(found, reference)]
+        print(f"{name}_shift_mv = {max(shifts, key=abs):.2f}")
+        worst = max(worst, max(abs(shift) for shift in shifts))
+    print(f"threshold_history_mv = {worst:.2f}")
+    print(f"reads = {slice_.reads}")
+    print(f"reads_run_again = {slice_.retries}")
+    print(f"crossed_columns = {slice_.crossed}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, threshold.WaveformError, threshold.PolarityError) as error:
+        sys.exit(f"history: {error}")
