@@ -83,9 +83,11 @@ def tran(stop_ns, step_ns=2):
     # point fails on the sense core's held bias lines and the run starts from a transient one.
     # Gear stalled with "timestep too small" as the latches fired at sf_cold, where trap ran
     # through in about 40% of gear's time.
+    # KLU factors the macro's matrix in about a third of Sparse's time, with the same timepoints.
+    # It breaks .noise, which no deck written here runs.
     return [
         "",
-        ".option method=trap reltol=1e-3 num_threads=1 rshunt=1e12",
+        ".option klu method=trap reltol=1e-3 num_threads=1 rshunt=1e12",
         f".tran {step_ns}n {stop_ns:g}n",
     ]
 
