@@ -12,6 +12,7 @@ LEAVES = [
 ]
 PARENTS = ["fe_array", "sense_core", "columns", "nyacs"]  # included by every deck, in this order
 Q_LOAD_FF = 10  # standard-cell input and wire on each Q
+PIN_OHMS = 1000  # standard-cell output stage on each 1.2 V pin
 
 
 def header(title, generator="scripts/make_benches.py"):
@@ -59,16 +60,21 @@ def rows_parameters(rows):
 def macro(waves, rows, vovr="0", supplies=None):
     """Supplies, pin drivers, output loads and the macro itself.
 
-    Each pin is driven by an inverter on VDDL, as the logic would drive it, so the pins fall with
-    VDDL when it is lost.
+    With supplies given, each pin is driven by an inverter on VDDL, as the logic would drive it, so
+    the pins fall with VDDL when it is lost. Otherwise a source through a standard cell's output
+    resistance drives each pin, which saves two MOS a pin.
     """
     vdda, vddl = supplies or ("dc {vdd}", "dc {vddl}")
     lines = ["", "* SUPPLIES", f"Vvdda vdda 0 {vdda}", f"Vvddl vddl 0 {vddl}", "", "* PIN DRIVERS"]
     for name in cycle.ADDRESS + cycle.STROBES + cycle.DATA + cycle.TRIM:
         pin = name.lower()
-        lines.append(f"Vdrv_{pin} {pin}_drv 0 {waves.pwl(name, high='0', low='{vddl}')}")
-        lines.append(f"Xdrvp_{pin} {pin} {pin}_drv vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u")
-        lines.append(f"Xdrvn_{pin} {pin} {pin}_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u")
+        if supplies:
+            lines.append(f"Vdrv_{pin} {pin}_drv 0 {waves.pwl(name, high='0', low='{vddl}')}")
+            lines.append(f"Xdrvp_{pin} {pin} {pin}_drv vddl vddl sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u")
+            lines.append(f"Xdrvn_{pin} {pin} {pin}_drv 0 0 sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u")
+        else:
+            lines.append(f"Vdrv_{pin} {pin}_drv 0 {waves.pwl(name)}")
+            lines.append(f"Rdrv_{pin} {pin}_drv {pin} {PIN_OHMS}")
     lines.append(f"Vdrv_vovr vovr_drv 0 {vovr}")
     lines.append(f"Rdrv_vovr vovr_drv vovr {cycle.DRIVER_OHMS}")
     lines += ["", "* OUTPUT LOADS"]
