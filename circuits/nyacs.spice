@@ -30,38 +30,39 @@ Xls_d4 D4 d4_hv d4_b ok VDDL VDDA VSS level_shifter
 Xls_d5 D5 d5_hv d5_b ok VDDL VDDA VSS level_shifter
 Xls_d6 D6 d6_hv d6_b ok VDDL VDDA VSS level_shifter
 Xls_d7 D7 d7_hv d7_b ok VDDL VDDA VSS level_shifter
-Xls_t0_0 T0_0 t0_0_hv tb0_0 ok VDDL VDDA VSS level_shifter
-Xls_t0_1 T0_1 t0_1_hv tb0_1 ok VDDL VDDA VSS level_shifter
-Xls_t0_2 T0_2 t0_2_hv tb0_2 ok VDDL VDDA VSS level_shifter
-Xls_t0_3 T0_3 t0_3_hv tb0_3 ok VDDL VDDA VSS level_shifter
-Xls_t1_0 T1_0 t1_0_hv tb1_0 ok VDDL VDDA VSS level_shifter
-Xls_t1_1 T1_1 t1_1_hv tb1_1 ok VDDL VDDA VSS level_shifter
-Xls_t1_2 T1_2 t1_2_hv tb1_2 ok VDDL VDDA VSS level_shifter
-Xls_t1_3 T1_3 t1_3_hv tb1_3 ok VDDL VDDA VSS level_shifter
-Xls_t2_0 T2_0 t2_0_hv tb2_0 ok VDDL VDDA VSS level_shifter
-Xls_t2_1 T2_1 t2_1_hv tb2_1 ok VDDL VDDA VSS level_shifter
-Xls_t2_2 T2_2 t2_2_hv tb2_2 ok VDDL VDDA VSS level_shifter
-Xls_t2_3 T2_3 t2_3_hv tb2_3 ok VDDL VDDA VSS level_shifter
-Xls_t3_0 T3_0 t3_0_hv tb3_0 ok VDDL VDDA VSS level_shifter
-Xls_t3_1 T3_1 t3_1_hv tb3_1 ok VDDL VDDA VSS level_shifter
-Xls_t3_2 T3_2 t3_2_hv tb3_2 ok VDDL VDDA VSS level_shifter
-Xls_t3_3 T3_3 t3_3_hv tb3_3 ok VDDL VDDA VSS level_shifter
-Xls_t4_0 T4_0 t4_0_hv tb4_0 ok VDDL VDDA VSS level_shifter
-Xls_t4_1 T4_1 t4_1_hv tb4_1 ok VDDL VDDA VSS level_shifter
-Xls_t4_2 T4_2 t4_2_hv tb4_2 ok VDDL VDDA VSS level_shifter
-Xls_t4_3 T4_3 t4_3_hv tb4_3 ok VDDL VDDA VSS level_shifter
-Xls_t5_0 T5_0 t5_0_hv tb5_0 ok VDDL VDDA VSS level_shifter
-Xls_t5_1 T5_1 t5_1_hv tb5_1 ok VDDL VDDA VSS level_shifter
-Xls_t5_2 T5_2 t5_2_hv tb5_2 ok VDDL VDDA VSS level_shifter
-Xls_t5_3 T5_3 t5_3_hv tb5_3 ok VDDL VDDA VSS level_shifter
-Xls_t6_0 T6_0 t6_0_hv tb6_0 ok VDDL VDDA VSS level_shifter
-Xls_t6_1 T6_1 t6_1_hv tb6_1 ok VDDL VDDA VSS level_shifter
-Xls_t6_2 T6_2 t6_2_hv tb6_2 ok VDDL VDDA VSS level_shifter
-Xls_t6_3 T6_3 t6_3_hv tb6_3 ok VDDL VDDA VSS level_shifter
-Xls_t7_0 T7_0 t7_0_hv tb7_0 ok VDDL VDDA VSS level_shifter
-Xls_t7_1 T7_1 t7_1_hv tb7_1 ok VDDL VDDA VSS level_shifter
-Xls_t7_2 T7_2 t7_2_hv tb7_2 ok VDDL VDDA VSS level_shifter
-Xls_t7_3 T7_3 t7_3_hv tb7_3 ok VDDL VDDA VSS level_shifter
+* TRIM SHIFTERS
+Xts_t0_0 T0_0 tb0_0 ok VDDL VDDA VSS trim_shifter
+Xts_t0_1 T0_1 tb0_1 ok VDDL VDDA VSS trim_shifter
+Xts_t0_2 T0_2 tb0_2 ok VDDL VDDA VSS trim_shifter
+Xts_t0_3 T0_3 tb0_3 ok VDDL VDDA VSS trim_shifter
+Xts_t1_0 T1_0 tb1_0 ok VDDL VDDA VSS trim_shifter
+Xts_t1_1 T1_1 tb1_1 ok VDDL VDDA VSS trim_shifter
+Xts_t1_2 T1_2 tb1_2 ok VDDL VDDA VSS trim_shifter
+Xts_t1_3 T1_3 tb1_3 ok VDDL VDDA VSS trim_shifter
+Xts_t2_0 T2_0 tb2_0 ok VDDL VDDA VSS trim_shifter
+Xts_t2_1 T2_1 tb2_1 ok VDDL VDDA VSS trim_shifter
+Xts_t2_2 T2_2 tb2_2 ok VDDL VDDA VSS trim_shifter
+Xts_t2_3 T2_3 tb2_3 ok VDDL VDDA VSS trim_shifter
+Xts_t3_0 T3_0 tb3_0 ok VDDL VDDA VSS trim_shifter
+Xts_t3_1 T3_1 tb3_1 ok VDDL VDDA VSS trim_shifter
+Xts_t3_2 T3_2 tb3_2 ok VDDL VDDA VSS trim_shifter
+Xts_t3_3 T3_3 tb3_3 ok VDDL VDDA VSS trim_shifter
+Xts_t4_0 T4_0 tb4_0 ok VDDL VDDA VSS trim_shifter
+Xts_t4_1 T4_1 tb4_1 ok VDDL VDDA VSS trim_shifter
+Xts_t4_2 T4_2 tb4_2 ok VDDL VDDA VSS trim_shifter
+Xts_t4_3 T4_3 tb4_3 ok VDDL VDDA VSS trim_shifter
+Xts_t5_0 T5_0 tb5_0 ok VDDL VDDA VSS trim_shifter
+Xts_t5_1 T5_1 tb5_1 ok VDDL VDDA VSS trim_shifter
+Xts_t5_2 T5_2 tb5_2 ok VDDL VDDA VSS trim_shifter
+Xts_t5_3 T5_3 tb5_3 ok VDDL VDDA VSS trim_shifter
+Xts_t6_0 T6_0 tb6_0 ok VDDL VDDA VSS trim_shifter
+Xts_t6_1 T6_1 tb6_1 ok VDDL VDDA VSS trim_shifter
+Xts_t6_2 T6_2 tb6_2 ok VDDL VDDA VSS trim_shifter
+Xts_t6_3 T6_3 tb6_3 ok VDDL VDDA VSS trim_shifter
+Xts_t7_0 T7_0 tb7_0 ok VDDL VDDA VSS trim_shifter
+Xts_t7_1 T7_1 tb7_1 ok VDDL VDDA VSS trim_shifter
+Xts_t7_2 T7_2 tb7_2 ok VDDL VDDA VSS trim_shifter
+Xts_t7_3 T7_3 tb7_3 ok VDDL VDDA VSS trim_shifter
 
 * PRECHARGE HELD ON WHILE VDDL IS LOW
 Xpre pre_hv_rawb ok pre_hv VDDA VSS pre_gate
@@ -72,7 +73,6 @@ Xdec a0_hv a0_hvb a1_hv a1_hvb a2_hv a2_hvb a3_hv a3_hvb wle_hv ple_hv wl0 wl1 w
 + pl13 pl14 pl15 VDDA VSS row_decoder
 
 * COLUMN BLOCK
-* The trim DACs take the active-low bits, so OUT of each trim level shifter is left unloaded.
 Xcols VDDA VDDL VSS wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pl0 pl1
 + pl2 pl3 pl4 pl5 pl6 pl7 pl8 pl9 pl10 pl11 pl12 pl13 pl14 pl15 pre_hv refs_hv sen_hv len_hv wb_hv
 + we_hv ovref_hv ovext_hv d0_hv d1_hv d2_hv d3_hv d4_hv d5_hv d6_hv d7_hv tb0_0 tb0_1 tb0_2 tb0_3

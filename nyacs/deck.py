@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = [
-    "fe_cell", "level_shifter", "vddl_ok", "row_decoder", "ref_vi", "col_vi", "trim_dac",
+    "fe_cell", "level_shifter", "trim_shifter", "vddl_ok", "row_decoder", "ref_vi", "col_vi", "trim_dac",
     "sense_latch", "bl_io", "ref_io", "ov_ctrl", "ovr_switch", "pre_gate",
 ]
 PARENTS = ["fe_array", "sense_core", "columns", "nyacs"]  # included by every deck, in this order
