@@ -84,13 +84,15 @@ def macro(waves, rows, vovr="0", supplies=None):
     return lines
 
 
-def tran(stop_ns, step_ns=2):
+def tran(stop_ns, step_ns=10):
     # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V). Without it the operating
     # point fails on the sense core's held bias lines and the run starts from a transient one.
     # Gear stalled with "timestep too small" as the latches fired at sf_cold, where trap ran
     # through in about 40% of gear's time.
     # KLU factors the macro's matrix in about a third of Sparse's time, with the same timepoints.
     # It breaks .noise, which no deck written here runs.
+    # ngspice caps the internal step at the print step (or a fiftieth of the run). 10 ns lets it
+    # cross the quiet stretches of a cycle in a few steps, while the edges still set the step.
     return [
         "",
         ".option klu method=trap reltol=1e-3 num_threads=1 rshunt=1e12",
