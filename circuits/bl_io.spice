@@ -16,8 +16,12 @@ XMoverwrite BL OV OVB VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.
 * WRITEBACK DRIVER
 XMwb_inv_n wb_b WB VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate drive only
 XMwb_inv_p wb_b WB VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate drive only
-XMdata_inv_n data_b DATA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ gate drive only
-XMdata_inv_p data_b DATA VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate drive only
+* DATA rests at the clamp level, near 0.9 V, for half of each cycle. A plain inverter conducted from
+* VDDA to VSS all that time, so data_b is a NAND with WB and draws nothing while WB is low.
+XMdata_nand_n data_b DATA data_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, gate drive only
+XMdata_nand_w data_mid WB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ same
+XMdata_nand_p data_b DATA VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ gate drive only
+XMdata_nand_q data_b WB VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds data_b high while WB is low
 XMwb_pu data_pu data_b VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pair lifts a bitline to 2.5 V in under 1 ns at ss_cold
 XMwb_pu_en BL wb_b data_pu VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same
 XMwb_pd_en BL WB data_pd VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the pull-up

@@ -21,4 +21,10 @@ XMno OUT OUTB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u 
 
 * FORCED INACTIVE WITHOUT VDDL
 XMok OUTB OK VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ meets no contention because XMen is off
+
+* WIRE ESTIMATES
+* About 10 um of wire on each inner node. Without it SET was a gate and two drains, an input edge
+* coupled it 0.4 V below ground, and the run stopped with "timestep too small" as the shifter flipped.
+Cwire_set SET VSS 2f
+Cwire_outb OUTB VSS 2f
 .ends level_shifter

@@ -1,26 +1,16 @@
-.subckt sense_latch SENP CLAMP CLAMPD SEN LEN WE D DATA Q NB VDDA VDDL VSS
+.subckt sense_latch SENP CLAMP CLAMPD LEN WE D DATA Q NB VDDA VDDL VSS
 
 * PRECHARGE AND CLAMP LEVEL
-* A replica of one reference half at 0.15 of its width and current puts M on the level of the PC
+* A replica of one reference half at 1.2 times its width and current puts M on the level of the PC
 * line, so a column's converter drain starts where the reference converters' drains sit. CLAMP
-* holds SENP and DATA at M until the mirror has settled. The stack draws 1.2 uA while CLAMP is high.
-XR0 R0 VSS VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u    ; replica of the SEN switch
-XR1 R1 R1 R0 VDDA sg13_hv_pmos w=0.3u l=1u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u      ; replica of the mirror unit
-XR2 M M R1 VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u      ; replica of the cascode unit
-XR3 M CLAMP R3 VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; enable
-XR4 R3 NB VSS VSS sg13_hv_nmos w=0.3u l=2u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u      ; 0.15 of a converter unit on NB
-
-* CLAMP DRIVE DURING SEN
-* At SEN the converter sinks about 1 ns before the copy delivers, which drags M down. An eight
-* times stronger replica joins M only while SEN and CLAMP are both high, about 8 ns a cycle, so M
-* is back on its level within about 3 ns.
-XS0 S0 VSS VDDA VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; eight replicas of XR0
-XS1 S1 S1 S0 VDDA sg13_hv_pmos w=2.4u l=1u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
-XS2 S2 S2 S1 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
-XSJ M SEN S2 VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; joins M
-XS3 S2 CLAMP S3 VSS sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
-XS4 S3 SEN S4 VSS sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u
-XS5 S4 NB VSS VSS sg13_hv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u       ; 9.6 uA
+* holds SENP and DATA at M until the mirror has settled. The replica is stiff because the converter
+* sinks about 1 ns before the copy delivers at SEN, and because M must recover from the latched rails
+* of the last read before the next one. It draws 9.6 uA while CLAMP is high.
+XR0 R0 VSS VDDA VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; replica of the SEN switch
+XR1 R1 R1 R0 VDDA sg13_hv_pmos w=2.4u l=1u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; replica of the mirror unit
+XR2 M M R1 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; replica of the cascode unit
+XR3 M CLAMP R3 VSS sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; enable
+XR4 R3 NB VSS VSS sg13_hv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; 1.2 converter units on NB
 
 * CLAMP SWITCHES
 * SENP carries more drains than DATA, so one switch's charge at the release moves DATA about 30 mV

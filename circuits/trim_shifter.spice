@@ -12,7 +12,7 @@ XMin_lv INB IN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.28u
 * LATCH
 * The code is static during a read, so the latch is slow on purpose and has no output stage.
 * OUTB drives the trim DAC's bit switch directly.
-XMpa OUTB SET VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so XMin wins at sf_cold, lifts OUTB in tens of ns
+XMpa OUTB SET VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so XMin wins at sf_cold, still lifts OUTB in under 15 ns
 XMpb SET OUTB VDDA VDDA sg13_hv_pmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ long, so XMinb wins at sf_cold, SET drives one gate
 
 * FORCED INACTIVE WITHOUT VDDL

@@ -13,6 +13,7 @@ LEAVES = [
 PARENTS = ["fe_array", "sense_core", "columns", "nyacs"]  # included by every deck, in this order
 Q_LOAD_FF = 10  # standard-cell input and wire on each Q
 PIN_OHMS = 1000  # standard-cell output stage on each 1.2 V pin
+MOST_STEP_NS = 0.3
 
 
 def header(title, generator="scripts/make_benches.py"):
@@ -81,22 +82,25 @@ def macro(waves, rows, vovr="0", supplies=None):
     lines += [f"Cload_q{column} q{column} 0 {Q_LOAD_FF}f" for column in range(8)]
     ports = " ".join(port.lower() if port != "VSS" else "0" for port in cycle.PORTS)
     lines += ["", "* MACRO", f"Xnyacs {ports} nyacs {rows_parameters(rows)}"]
+
+    # KLU factors the whole macro's matrix in about a third of Sparse's time, with the same
+    # timepoints. It breaks .noise, which no macro deck runs. The sense slice stays on Sparse,
+    # where KLU took more operating-point iterations and other timepoints.
+    lines += ["", "* SOLVER", ".option klu"]
     return lines
 
 
-def tran(stop_ns, step_ns=10):
-    # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V). Without it the operating
-    # point fails on the sense core's held bias lines and the run starts from a transient one.
-    # Gear stalled with "timestep too small" as the latches fired at sf_cold, where trap ran
-    # through in about 40% of gear's time.
-    # KLU factors the macro's matrix in about a third of Sparse's time, with the same timepoints.
-    # It breaks .noise, which no deck written here runs.
-    # ngspice caps the internal step at the print step (or a fiftieth of the run). 10 ns lets it
-    # cross the quiet stretches of a cycle in a few steps, while the edges still set the step.
+def tran(stop_ns, step_ns=2):
+    # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V), so every node has a DC path.
+    # noopiter goes straight to gmin stepping. The plain Newton start never converged on these
+    # decks, at any corner, and cost 101 iterations a run; the operating point is the same.
+    # A latch fires within a few tenths of a nanosecond. With longer steps, trap accepted a step across
+    # the firing at sf_cold and then stopped with "timestep too small", so the step is held to 0.3 ns.
     return [
         "",
-        ".option klu method=trap reltol=1e-3 num_threads=1 rshunt=1e12",
-        f".tran {step_ns}n {stop_ns:g}n",
+        ".option noopiter",
+        ".option method=trap reltol=1e-3 num_threads=1 rshunt=1e12",
+        f".tran {step_ns}n {stop_ns:g}n 0 {MOST_STEP_NS}n",
     ]
 
 

@@ -5,7 +5,7 @@ from . import cycle, ngspice, threshold
 from .cycle import Access
 from .thresholdrun import Slice
 
-RESOLUTION_V = 0.0005
+RESOLUTION_V = 0.001
 SPAN_V = 0.004
 WIDEST_V = 0.064
 MOST_READS = 24

@@ -9,6 +9,7 @@ from .cycle import Access
 
 TRIM_ROW = 15
 TRIM_TEMP, TRIM_VDD, TRIM_VDDL = 25, 3.3, 1.2
+SAMPLE_NS = 40  # Q holds the decision from LEN on, and the pattern runs check that it holds to the cycle's end
 RESET_ROWS = [cycle.row_word(0)] * 16
 
 
@@ -25,10 +26,10 @@ def trim_read(folder, codes, bit):
     body = ["meas tran vddl_level find v(vddl) at=1n", "meas tran temp_c find v(temperature) at=1n",
             'echo "temp_c = $&temp_c"', 'echo "vddl_level = $&vddl_level"']
     for column in range(8):
-        body.append(f"meas tran q{column} find v(q{column}) at={cycle.SAMPLE_NS}n")
+        body.append(f"meas tran q{column} find v(q{column}) at={SAMPLE_NS}n")
         body.append(f'echo "q{column} = $&q{column}"')
     lines = deck.command_header(f"NYACS trim read, bit {bit}", TRIM_TEMP, TRIM_VDD, TRIM_VDDL)
-    lines += deck.macro(waves, trim_rows()) + deck.tran(cycle.SAMPLE_NS + 2)
+    lines += deck.macro(waves, trim_rows()) + deck.tran(SAMPLE_NS + 2, 1)
     lines += ["", ".control", "save v(vddl) v(temperature) " + " ".join(f"v(q{c})" for c in range(8)), "run",
               *body, ".endc", ".end"]
     figures = ngspice.run(lines, folder, f"trim_bit{bit}", [f"q{c}" for c in range(8)] + ["temp_c"])
@@ -53,8 +54,8 @@ def patterns(folder, codes):
     body = deck.sample_checks(accesses) + [
         "meas tran temp_c find v(temperature) at=1n",
         "let pre_half = vddl_level / 2",
-        "meas tran pre_span trig v(pre) val=$&pre_half rise=2 targ v(pre) val=$&pre_half rise=102",
-        "let clock_mhz = 100e-6 / pre_span",
+        f"meas tran pre_span trig v(pre) val=$&pre_half rise=2 targ v(pre) val=$&pre_half rise={len(accesses)}",
+        f"let clock_mhz = {len(accesses) - 2}e-6 / pre_span",
         'echo "errors = $&errors"',
         'echo "bits_read = $&bits_read"',
         'echo "clock_mhz = $&clock_mhz"',
