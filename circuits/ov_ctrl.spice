@@ -13,8 +13,14 @@ XMr_n3 r_mid2 enable VSS VSS sg13_hv_nmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p 
 XMr_p1 ovr_b OVREF VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 XMr_p2 ovr_b REFS VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
 XMr_p3 ovr_b enable VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit
-XMovr_n OVR ovr_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two switch gates
-XMovr_p OVR ovr_b VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two switch gates
+* OVR falls with the same slope and delay as OVD, because the charge that ten overwrite switches
+* inject as they let go must split alike on every line. With a faster inverter here, the data lines
+* ended 7 mV below RBL after a trim read's release. So OVR is OVD's NAND at a quarter of its width,
+* for a quarter of its load, with the second input held high.
+XMovr_n1 OVR ovr_b r_mid3 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two switch gates
+XMovr_n2 r_mid3 VDDA VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMd_n2, held on
+XMovr_p1 OVR ovr_b VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two switch gates
+XMovr_p2 OVR VDDA VDDA VDDA sg13_hv_pmos w=0.5u l=0.4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as XMd_p2, held off
 
 * EXTERNAL FORCING, OVEXT
 XMx_n1 ovx_b OVEXT x_mid VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series
