@@ -1,4 +1,4 @@
-.subckt col_vi BL SEN SENB CLAMP NB G PG PC SENP VDDA VSS
+.subckt col_vi BL SEN SENB NB G PG PC SENP VDDA VSS
 
 * GATE SWITCH
 * The converter gate joins the line only at SEN, after the reference short, so no line carries the
@@ -19,10 +19,9 @@ XP X PG E VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  
 XC SENP PC X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode unit
 
 * COPY START LEVEL
-* X rests on PC while CLAMP holds SENP at the PC level and SEN is low. The cascode is then off, so
-* no current reaches SENP, and every read starts the copy from the same level. Left floating, X
-* kept the last read's data and the copy lagged the converter at SEN. Joined to PC while SENP
-* still held a latched 1 at VDDA, it pulled the PC line up through the cascode.
-XX1 X CLAMP XM VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; the CLAMP edge stays off the PC line
-XX2 XM SENB PC VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+* X rests on SENP while SEN is low, so the cascode has no voltage across it and passes nothing, and
+* every read starts the copy from the clamp level. Left floating, X kept the last read's data and
+* the copy lagged the converter at SEN. Joined to PC instead, it pulled the PC line up through the
+* cascode while SENP still held a latched 0 at VDDA.
+XX X SENB SENP VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends col_vi

@@ -1,4 +1,4 @@
-.subckt sense_core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN CLAMP TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1
+.subckt sense_core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1
 + TB1_2 TB1_3 TB2_0 TB2_1 TB2_2 TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1
 + TB5_2 TB5_3 TB6_0 TB6_1 TB6_2 TB6_3 TB7_0 TB7_1 TB7_2 TB7_3 SENP0 SENP1 SENP2 SENP3 SENP4 SENP5
 + SENP6 SENP7 NB VDDA VSS
@@ -7,14 +7,14 @@
 Xref RBL RBLB SEN SENB NB G8 G9 PG PC VDDA VSS ref_vi
 
 * COLUMNS
-Xcol0 BL0 SEN SENB CLAMP NB G0 PG PC SENP0 VDDA VSS col_vi
-Xcol1 BL1 SEN SENB CLAMP NB G1 PG PC SENP1 VDDA VSS col_vi
-Xcol2 BL2 SEN SENB CLAMP NB G2 PG PC SENP2 VDDA VSS col_vi
-Xcol3 BL3 SEN SENB CLAMP NB G3 PG PC SENP3 VDDA VSS col_vi
-Xcol4 BL4 SEN SENB CLAMP NB G4 PG PC SENP4 VDDA VSS col_vi
-Xcol5 BL5 SEN SENB CLAMP NB G5 PG PC SENP5 VDDA VSS col_vi
-Xcol6 BL6 SEN SENB CLAMP NB G6 PG PC SENP6 VDDA VSS col_vi
-Xcol7 BL7 SEN SENB CLAMP NB G7 PG PC SENP7 VDDA VSS col_vi
+Xcol0 BL0 SEN SENB NB G0 PG PC SENP0 VDDA VSS col_vi
+Xcol1 BL1 SEN SENB NB G1 PG PC SENP1 VDDA VSS col_vi
+Xcol2 BL2 SEN SENB NB G2 PG PC SENP2 VDDA VSS col_vi
+Xcol3 BL3 SEN SENB NB G3 PG PC SENP3 VDDA VSS col_vi
+Xcol4 BL4 SEN SENB NB G4 PG PC SENP4 VDDA VSS col_vi
+Xcol5 BL5 SEN SENB NB G5 PG PC SENP5 VDDA VSS col_vi
+Xcol6 BL6 SEN SENB NB G6 PG PC SENP6 VDDA VSS col_vi
+Xcol7 BL7 SEN SENB NB G7 PG PC SENP7 VDDA VSS col_vi
 
 * TRIM
 Xtrim0 TB0_0 TB0_1 TB0_2 TB0_3 G0 TG SEN SENB SENP0 VDDA VSS trim_dac

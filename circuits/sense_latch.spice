@@ -9,8 +9,8 @@
 XR0 R0 VSS VDDA VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; replica of the SEN switch
 XR1 R1 R1 R0 VDDA sg13_hv_pmos w=2.4u l=1u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; replica of the mirror unit
 XR2 M M R1 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; replica of the cascode unit
-XR3 M CLAMP R3 VSS sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; enable
-XR4 R3 NB VSS VSS sg13_hv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; 1.2 converter units on NB
+XR4 M NB R4 VSS sg13_hv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; 1.2 converter units on NB
+XR3 R4 CLAMP VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; enable, below XR4 so its edge stays off M
 
 * CLAMP SWITCHES
 * SENP carries more drains than DATA, so one switch's charge at the release moves DATA about 30 mV
@@ -19,6 +19,13 @@ XR4 R3 NB VSS VSS sg13_hv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.
 XE1 SENP CLAMP M VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matched to XE2
 XE2 DATA CLAMP M VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XEQ SENP CLAMPD DATA VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u ; equalizer, minimum for least charge
+
+* DATA LOAD
+* SENP carries the drains of the converter switch, the copy's cascode and the trim sources, which
+* DATA does not. These dummy drains match them, so the two nodes take the clamp switches' charge
+* alike and the latch starts from equal loads.
+XLDN DATA VSS VSS VSS sg13_hv_nmos w=1.3u l=0.45u ng=1 as=0.44p ad=0.44p ps=3.28u pd=3.28u
+XLDP DATA VDDA VDDA VDDA sg13_hv_pmos w=4.5u l=0.4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u
 
 * LATCH
 * DATA is the twin of SENP. It is high after a 1 and serves as the writeback data, but it rests at

@@ -12,7 +12,6 @@ SAMPLE_NS = 37.0  # the hold latch has Q by now, 6 ns after LEN
 SPAN_V = 0.012  # first bracket each side of the expected flip
 RESOLUTION_V = 0.004  # one trim LSB, so the trimmed flip is known to 2 mV
 UNTRIMMED_RESOLUTION_V = 0.008  # the untrimmed flip is printed only, to 4 mV
-CROSSING_V = 0.002  # decisions that cross over no wider than this next to a flip are taken at its middle
 WIDEST_V = 0.5
 MOST_READS = 30  # a search
 TRIM_TEMP, TRIM_VDD, TRIM_VDDL = 25, 3.3, 1.2
@@ -108,7 +107,8 @@ class Slice:
         taken = [first]
         while (level := threshold.search_level(taken, centre, SPAN_V, WIDEST_V, resolution, MOST_READS)) is not None:
             taken.append(self.read("threshold", codes, level, **read_options)[0])
-        found = threshold.flip_points(taken, CROSSING_V)
+        # Decisions that cross over next to a flip, no wider than the resolution, are taken at the middle.
+        found = threshold.flip_points(taken, resolution)
         self.crossed += len(found.crossed)
         return found
 

@@ -8,10 +8,12 @@ ngspice folds case, so each level shifter's input and output were one node and n
 the array. Every VDDA-level net at the top now ends in `_hv`.
 
 ## Operating point failed on the held bias lines
-The sense core opens its diode connections while SEN is low, so PG, PC and TG hold the last read's
-levels on their own capacitance. In DC these nodes are undefined, gmin and source stepping failed,
-and the whole macro's run stopped with "Transient op failed". Every bench now sets `rshunt=1e12`,
-1 Tohm from each node to ground, which settles the operating point and draws under 4 pA at 3.6 V.
+The first sense core opened its diode connections while SEN was low, so PG, PC and TG held the
+last read's levels on their own capacitance. In DC these nodes were undefined, gmin and source
+stepping failed, and the whole macro's run stopped with "Transient op failed". Every bench now sets
+`rshunt=1e12`, 1 Tohm from each node to ground, which settles the operating point and draws under
+4 pA at 3.6 V. The lines are now pre-biased (see below), and rshunt stays for the other nodes that
+only switches define while a strobe is low.
 
 ## A failed measure left a zero error count
 The pattern check adds one to the error count for each wrong bit. When the run itself failed, every
@@ -30,15 +32,15 @@ conducted and joined the two nodes of the LV latch through it. Q flipped at rand
 and the next LEN, and a sample after PRE would have read a wrong bit. Each side now has its own
 LEN switch next to the LV node.
 
-## Column threshold far above the midpoint (open)
-The first sense slice at tt puts every column's flip about 214 mV above the midpoint with code 1000,
-and 148 mV above it with code 0000, so the trim search ends at 0000 and the trim cannot reach the
-midpoint. In a threshold test read with the bitline 58 mV above Vref at the decision, SENP rises to
-VDDA within 2 ns of SEN and stays there, so the PMOS copy of the reference current is larger than
-the column's own current in steady state, not only during the SEN edge. A 300 fF decoupling
-capacitor from PG, PC and TG to VDDA, tried on a copy, removed the SEN kick but not the imbalance.
-The cause is not found yet. Reads still resolve because V1 - Vref is about 300 mV at tt, but the
-margin for a 1 is only about 135 mV, so corners with a smaller signal are at risk.
+## Column threshold followed the bias lines, not the currents
+The first sense path decided on the first 6 ns of SEN while PG, PC and TG were still settling from
+wherever the last read, or the operating point, had left them. In a slice read at tt, PG sat at
+0.015 V when SEN rose, SENP reached 3.2 V within 1 ns and was still 3.0 V at LEN, and every column
+flipped 100 to 230 mV above the midpoint. With PG, PC and TG preset the same read gave a 1 down to
+55 mV below Vref. We now hold the three lines near their read levels between reads with replica
+units on NB, a resistor-fed half converter unit, and clamp SENP and DATA to a replica of the PC
+level (CLAMP) until the mirror has settled. The decision integrates only the settled currents
+from the release at 28 ns to LEN at 31 ns.
 
 ## Trim read had no flip in the search range
 The first threshold search covered 64 mV each side of the midpoint and failed with "reads give only
@@ -52,12 +54,16 @@ twice what a data line takes. Vref sat about 14 mV low in a slice run. The dummi
 reference lines are now held off at the top level, and the array trims their wire estimate to
 28.35 fF so the reference lines match the data lines in capacitance.
 
-## Converter gate loads the bitline nonlinearly (open)
-The 2 um by 2 um converter gate on every bitline is about 7.6 fF at 0.5 V and 18.4 fF at 1.5 V.
-That is 11 to 21 fF outside the array in place of the planned 10 fF, so V1 falls to about 1.35 V,
-and charge sharing through the nonlinear capacitance leaves Vref above (V1+V0)/2 by 6.4 mV at tt
-and 12.4 mV at ss_cold (array slice run with a gate stand-in). The trim cannot remove it because
-the trim read joins all lines. A smaller converter gate or a more linear operating point is needed.
+## Vref sat above the midpoint
+The converter gate on each line is about 7.6 fF at 0.5 V and 18.4 fF at 1.5 V, so the shorted
+reference pair shared its charge nonlinearly and landed above (V1+V0)/2. The SEN edge then kicked
+the reference pair more than the data lines, because the reference converters' drains stepped to
+PC and a column's to SENP. A slice read at tt put RBL 7 mV above the midpoint before SEN and
+26.7 mV above it at LEN. The converter gates now join their lines only at SEN, through one switch
+on every line, and rest at NB between reads. A 12.6 fF MIM capacitor on every line takes the
+gate's place, so V1 stays below the access device's pass limit at ss_cold. A read at tt now puts
+Vref 0.66 mV above the midpoint, and 0.06 mV below it at ss_cold, with the lines taken as the
+converters join them.
 
 ## Decks overrode the corner's temperature
 The generated decks carried `.temp 25` after signoff's own, so every corner ran at 25 C and signoff
@@ -82,28 +88,81 @@ node named in the message was always a quiet pin (a0 or pre), so the report poin
 control rather than at a circuit fault. Second-order gear with reltol 1e-4 ran through but took
 about 2.5 times as long. The benches now use `method=trap`, which ran the same sf_cold cycles in
 about 40% of gear's time, and a slice read that still stalls is run again with second-order gear
-at reltol 1e-4, then trap at 1e-4, and counted in `reads_run_again`. With trap the margin and
-access benches still stall at sf_cold as SEN rises in the first read, and a trim read of the
-trimmed pattern run stalls there too (open).
+at reltol 1e-4, then trap at 1e-4, and counted in `reads_run_again`. The stalls that remained at
+sf_cold came from steps across a latch firing (see below).
 
 ## The measured clock rate sat on the limit
 A 100 ns cycle gives a PRE period of exactly 100 ns, so the measured rate falls on either side of
 10 MHz with the interpolation error of the edges. The benches run a 99.5 ns cycle (10.05 MHz), and
 the rate is measured over 100 PRE periods.
 
-## Threshold samples stopped on a crossed decision (open)
-In the CI run 12 of the 40 threshold samples stopped because one column read 0 at a bitline 0.1
-to 2 mV above one it had read as 1. The extractor refuses a column whose decisions are not
+## Threshold samples stopped on a crossed decision
+In the first CI run 12 of the 40 threshold samples stopped because one column read 0 at a bitline
+0.1 to 2 mV above one it had read as 1. The extractor refused any column whose decisions were not
 monotonic, which is right for a swapped polarity but too strict for a crossing this close to the
-flip, where the kick and the numerical noise of the decision decide the order. The fix is to
-accept a crossing narrower than the resolution and take the flip in its middle, with a test case
-for it; until then those samples give no figure.
+flip. It now takes a crossing no wider than 2 mV at its middle, and the bench prints how many
+columns it took so (`crossed_columns`). A wider crossing and a swapped polarity still fail.
 
-## Wrong bits after VDDL returns (open)
-The power-up bench finishes at ff_hot and fs_hot, and there the first read after VDDL returns gives
-8 wrong bits (one byte) while the peak on WL and PL stays at 0.09 and 0.13 V. At tt, ss_cold and
-sf_cold the run stops with "timestep too small" first. The cause is not found. OK rises 0.1 to 0.2 us
-after VDDL, so the read 20 ns after VDDL is back may still find the strobes blocked.
+## Wrong bits after VDDL returns
+The power-up bench read 8 wrong bits after VDDL returned at ff_hot and fs_hot, and stopped with
+"timestep too small" at tt, ss_cold and sf_cold. With the pre-biased sense path and the pins driven
+through a resistance, the bench runs through at tt with 0 of 24 bits wrong. The other corners are
+shown by the CI run.
+
+## The copy lagged the converter at SEN
+The copy's inner node X (between its mirror unit and cascode) floated while SEN was low. It started
+at 0 V after the operating point and at the last read's latched level after a read, so at SEN the
+converter sank alone for about 1 ns and dragged the clamped SENP down by 0.26 V. X now rests on PC
+while CLAMP is high and SEN is low. The first version joined X to PC whenever SEN was low, and after
+a read of a 0, with SENP still latched at VDDA, the eight cascodes pulled the PC line up to 2.2 V
+and PG to 2.67 V. The second version put the CLAMP switch next to PC, and its edge at the release
+dropped PC by 150 mV. The CLAMP switch now sits next to X and the SENB switch next to PC.
+
+## The clamp level sagged at SEN
+A 1.2 uA replica could not hold M against the 1 ns in which the converter sinks alone, and M fell
+from 0.907 V to 0.65 V and was still 0.76 V at the release. A stronger replica that joined M only
+during SEN dumped its floating inner node into M and lifted SENP to 1.33 V, which pulled the data
+line's gate 8 mV below the reference gates through the converter's gate-drain overlap. The clamp
+replica is now eight times the first one (9.6 uA) and runs whenever CLAMP is high.
+
+## DATA drew current at the clamp level
+The writeback driver's data inverter in every bl_io had DATA, which rests at the clamp level near
+0.9 V, on its input, and conducted from VDDA to VSS whenever the clamp held. The supply bench gave
+254.6 uA at tt against 250 uA. The inverter is now a NAND with WB and draws nothing while WB is
+low. The column block's average current in a slice read fell from 182 uA to 70 uA.
+
+## The trim read released the lines unevenly
+The trim read joins all ten lines and lets go before SEN. OVR, the reference pair's switch gate,
+came from a fast small inverter and OVD from the NAND that drives eight switches, so the two
+edges injected differently and the data lines ended 6.8 mV below RBL before SEN (7.7 mV after the
+gates joined). The trim then set every column about 6 LSB off. OVR now comes from the same NAND at
+a quarter of OVD's width, and the difference after the gates join is 0.5 mV.
+
+## The reference cells had not settled when the trim read let go
+With the lines joined only from 18 to 19.5 ns, the cells had not settled at the joined level at
+ss_cold, each line drifted after the release with its own cell's data, and the trim codes split
+by the checkerboard (6 to 10 with no mismatch). REFS and OVREF now join the lines from 12 ns in a
+trim read.
+
+## Latches fired across a long step
+At sf_cold the macro stopped with "timestep too small" just after LEN rose. The node named was
+always a quiet pin (a0). All nodes saved from 32 ns on showed the last accepted step to be 0.42 to
+0.5 ns long, taken while the LEN level shifter flipped and the latches fired, and every later step
+failed down to 2.5e-21 s. Damped trapezoidal integration (xmu 0.45) got past the first firing and
+stopped at the second, second-order gear stopped at the first, and trtol 1 ran through at 1.73
+times the CPU time. A 0.3 ns step limit ran through with fewer timepoints than no limit (665 against
+801 in three macro cycles at tt), so every deck now holds the step to 0.3 ns. Each level shifter's
+inner nodes also got their wire estimate (2 fF), because SET had been coupled 0.4 V below ground.
+
+## A node named eq
+ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
+wrdata line. The clamp strobe is called CLAMP.
+
+## The half-LSB offset does not centre the trim
+The plan gives the trim DAC a fixed half-LSB offset. The offset adds to every code in the trim read
+and in a read alike, so it shifts the threshold at every code but cannot centre the one-sided LSB
+error of a search that keeps a bit on a 1. We keep code 1000 at zero, and the trim residual is up
+to one LSB (4 mV at tt).
 
 ## Block notes
 
@@ -116,7 +175,8 @@ These failures were met while the blocks were designed on their own benches.
   0.14 V or below. Its falling trip at ff and fs was 0.57 V, so the load was made stronger and the
   hysteresis load weaker, which gives 0.60 to 0.62 V.
 - PG and PC took over 10 ns to settle after SEN, because as plain diodes they drift to VDDA between
-  reads. The diode connections now open while SEN is low and the lines hold their levels.
+  reads. The diode connections were then opened while SEN was low, and later replaced by the pre-bias
+  replicas, which keep the diodes connected and carrying current.
 - SENP jumped about 0.8 V at SEN, because the mirror output switch at the drain left the cascode
   drain at VDDA. The switch moved to the PMOS source.
 - A trim bias on RBL alone made Vref about 20 mV low. It is split into halves on RBL and RBLB.
