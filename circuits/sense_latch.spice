@@ -1,16 +1,17 @@
 .subckt sense_latch SENP CLAMP CLAMPD LEN WE D DATA Q NB VDDA VDDL VSS
 
-* PRECHARGE AND CLAMP LEVEL
-* A replica of one reference half at 1.2 times its width and current puts M on the level of the PC
-* line, so a column's converter drain starts where the reference converters' drains sit. CLAMP
-* holds SENP and DATA at M until the mirror has settled. The replica is stiff because the converter
-* sinks about 1 ns before the copy delivers at SEN, and because M must recover from the latched rails
-* of the last read before the next one. It draws 9.6 uA while CLAMP is high.
-XR0 R0 VSS VDDA VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u   ; replica of the SEN switch
-XR1 R1 R1 R0 VDDA sg13_hv_pmos w=2.4u l=1u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; replica of the mirror unit
-XR2 M M R1 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; replica of the cascode unit
-XR4 M NB R4 VSS sg13_hv_nmos w=2.4u l=2u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u     ; 1.2 converter units on NB
-XR3 R4 CLAMP VSS VSS sg13_hv_nmos w=2.4u l=0.45u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u ; enable, below XR4 so its edge stays off M
+* CLAMP LEVEL
+* A replica of one reference half at 2.4 times its width and current puts M on the level of the PC
+* line, so a column's converter drain starts where the reference converters' drains sit. It is stiff
+* because the converter sinks about 1 ns before the copy delivers at SEN, because M must recover
+* from the latched rails of the last read before the next one, and because a column reading a clear
+* 1 at ss_cold sinks about 20 uA more than its copy. At half this size M fell to 0.17 V there, and the
+* latch fired from near ground. It draws 19 uA while CLAMP is high.
+XR0 R0 VSS VDDA VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; replica of the SEN switch
+XR1 R1 R1 R0 VDDA sg13_hv_pmos w=4.8u l=1u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u     ; replica of the mirror unit
+XR2 M M R1 VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u     ; replica of the cascode unit
+XR4 M NB R4 VSS sg13_hv_nmos w=4.8u l=2u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u     ; 2.4 converter units on NB
+XR3 R4 CLAMP VSS VSS sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u ; enable, below XR4 so its edge stays off M
 
 * CLAMP SWITCHES
 * SENP carries more drains than DATA, so one switch's charge at the release moves DATA about 30 mV
@@ -42,9 +43,11 @@ XIP LENB LEN VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * WRITE
 XDN DB D VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDP DB D VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XWE W WE VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XW1 SENP D W VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; a 1 pulls SENP low
-XW0 DATA DB W VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The WE switches sit next to the latch nodes, so D never adds a node to one side while WE is low.
+XW1 SENP WE W1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; matched to XW0
+XD1 W1 D VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; a 1 pulls SENP low, with XW1 overpowers the head
+XW0 DATA WE W0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XD0 W0 DB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; a 0 pulls DATA low
 
 * HOLD LATCH
 * Each side has its own LEN switch next to the LV node. While CLAMP holds SENP and DATA at the same

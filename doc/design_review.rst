@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design began by reviewers who had only the specification and the plan.
 Each row below is a fault they showed with a worked case, the fix now in the design, and the run
-that covers it. Rows 9 and 10 come from a second reading of the plan. A row whose cover is a
-pending row is not shown yet.
+that covers it. Rows 9 and 10 come from a second reading of the plan, rows 11 to 13 from the runs
+of the first landing, and rows S1 to S5 from a reading of the revised sense plan. A row whose cover
+is a pending row is not shown yet.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +65,8 @@ pending row is not shown yet.
        the reference's kick from the converters.
      - major
      - OVEXT forces the data bitlines only from 10 to 17 ns and releases them before the short and
-       SEN. Bitline, reference, V1 and V0 are taken at the decision (LEN).
+       SEN. Bitline, reference, V1 and V0 are taken as the converter gates join the lines at SEN
+       (row 12), the levels that the comparison uses.
      - ``threshold``
    * - 8
      - Without VDDL the level shifters settle by mismatch, so WL and PL can rise and erase a row.
@@ -87,3 +89,65 @@ pending row is not shown yet.
      - Only OVREF is gated by REFS. OVEXT closes the eight data-line switches alone, while PRE and
        WB are low, and RBL and RBLB stay driven by their cells (``ov_ctrl``).
      - ``threshold``
+   * - 11
+     - A slice read at tt that starts with PG at 0 V, as after power-up, pushed SENP to 3.0 V by LEN
+       with the bitline at the midpoint, and the same read with PG preset read a 1 with the bitline
+       55 mV below Vref. The decision followed the bias lines' start, and a passive tag powers up
+       for almost every read.
+     - blocker
+     - Replica units on NB hold PG, PC and TG near their read levels between reads. CLAMP holds SENP
+       and DATA at a stiff replica of the PC level until the mirror has settled, an equalizer lets go
+       after the clamp switches, and the decision integrates from 28 ns to LEN at 31 ns. The copy's
+       inner node rests on SENP, so it starts every read from the same level.
+     - ``history`` (threshold_history), ``powerup`` (powerup_data), ``threshold``
+   * - 12
+     - The converter gate loads a line with 7.6 fF at 0.5 V and 18.4 fF at 1.5 V, so the shorted
+       pair landed above (V1+V0)/2, and the SEN edge kicked the reference pair more than the data
+       lines. RBL sat 25 mV above the midpoint at LEN at tt.
+     - major
+     - Each converter gate joins its line through one switch at SEN, after the short, and rests at
+       NB before it. A 12.6 fF MIM capacitor on every line takes the gate's place, and the lines are
+       read as the gates join them.
+     - ``threshold`` (reference_offset)
+   * - 13
+     - The first landing's CI took 80 minutes on 8 cores, about 725 CPU-minutes, against 120 minutes
+       on a machine that may have 2 cores.
+     - blocker
+     - KLU in the macro decks, pins driven through 1 kohm outside the power-up bench, light trim-pin
+       level shifters, pattern runs that read one pattern and write the next in the same cycle (80
+       cycles), trim reads that stop at 42 ns, threshold searches that start near the flip.
+     - ``doc/cpu.md``
+   * - S1
+     - With only the levers that had a figure, the 725 CPU-minutes became about 459, about 230 minutes
+       on 2 cores.
+     - blocker
+     - Only levers measured on the same deck count, and every landing records its CPU-minutes and
+       the time that predicts a 2-core run.
+     - ``doc/cpu.md``
+   * - S2
+     - SENP and its twin shorted to each other alone fall at about 0.16 V/ns on a clear 1 and reach
+       ground before the release, so the latch decides on its own offset.
+     - blocker
+     - Both nodes are clamped to the replica level M through matched switches, and the replica
+       (9.6 uA) absorbs the net column current. M and the two nodes fall for a clear 1, but equally.
+     - ``patterns_tt``, ``margin``, ``threshold``
+   * - S3
+     - A trim read that kept OVREF on through SEN averaged the lines' kicks, and a search that keeps
+       a bit on a 1 ends up to one LSB on one side of the flip.
+     - major
+     - OVREF lets go 2.5 ns before SEN, and OVR falls from a gate matched to OVD's, so every line
+       takes its own kick. The half-LSB offset of the plan was not built, because it applies alike
+       in the trim read and in a read and cannot centre the residual, which stays within one LSB.
+     - ``threshold`` (threshold_trimmed)
+   * - S4
+     - The plan's text joined the bitlines to the bus only while REFS was high, which disabled OVEXT.
+     - major
+     - Only OVREF is gated by REFS (row 10).
+     - ``threshold`` (forcing_data_lines, forcing_spares_reference)
+   * - S5
+     - A converter gate small enough to remove the Vref imbalance (about 0.65 um2) has a column sigma
+       of about 9.3 mV, and 4.5 sigma exceeds the 4-bit trim.
+     - major
+     - The converter keeps its 2 um x 2 um gate. The imbalance is removed by joining the gates after
+       the short (row 12).
+     - ``threshold`` (threshold_untrimmed, reference_offset)

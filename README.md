@@ -8,12 +8,16 @@ cells, so the reference cells fatigue with their row. RBL always holds a 1 and R
 Reads use current steering. After the plate step the reference pair is shorted to make Vref, one
 V-to-I converter turns Vref into a current, and a PMOS cascode mirror copies it to the eight column
 sense amplifiers. Each column converts its own bitline to a current and compares the two at its
-sense node. A cross-coupled latch resolves the node, holds Q for the logic and writes the data back.
-A 4-bit trim per column cancels the sense path's offset.
+sense node. The converter gates join their lines only at SEN, after the short, and rest near Vref
+between reads, so the shorted pair lands on the midpoint. The mirror lines are pre-biased between
+reads, and CLAMP holds each sense node and its twin at a replica of the PC level until the mirror
+has settled, so the latch decides on settled currents from any start. A cross-coupled latch
+resolves the node, holds Q for the logic and writes the data back. A 4-bit trim per column cancels
+the sense path's offset.
 
 ```
- A[3:0] PRE WLE PLE REFS SEN LEN WB WE OVREF OVEXT   D[7:0]   T[7:0][3:0]        1.2 V
-   |          level_shifter x 54, held inactive by vddl_ok        |
+ A[3:0] PRE CLAMP WLE PLE REFS SEN LEN WB WE OVREF OVEXT  D[7:0]  T[7:0][3:0]   1.2 V
+   |   level_shifter x 23, trim_shifter x 32, held inactive by vddl_ok  |
    v                                                   |          |
  +-------------+  WL[15:0]  +------------------------------------------+
  | row_decoder |----------->| fe_array 16 x (8 data + RBL + RBLB)      |
@@ -23,11 +27,12 @@ A 4-bit trim per column cancels the sense path's offset.
                                 |             \   /  ref_io short on REFS
                  +--------------v--------------v-v--------------------------+
                  | bl_io x 10, ov_ctrl                                       |
-                 | sense_core: col_vi x 8, ref_vi, trim_dac x 8, trim bias   |
+                 | sense_core: col_vi x 8, ref_vi, trim_dac x 8, trim bias,  |
+                 | gate switches, pre-bias (NB)                              |
                  +--------------+-------------------------------------------+
                                 | SENP[7:0]
                  +--------------v-------------------------------+
-                 | sense_latch x 8: latch, write, hold latch    |--> Q[7:0] 1.2 V
+                 | sense_latch x 8: clamp, latch, write, hold   |--> Q[7:0] 1.2 V
                  +----------------------------------------------+
 ```
 
@@ -81,14 +86,15 @@ no figure is from an extracted netlist, and no model exists yet.
 | VDDL | 1.08 to 1.32 V | logic supply of the pins |
 | VSS | 0 V | ground |
 | A[3:0] | VDDL | row address, set at the start of a cycle |
-| PRE | VDDL | bitline discharge and latch precharge |
+| PRE | VDDL | bitline discharge |
+| CLAMP | VDDL | holds the sense nodes at the clamp level, from the discharge until the mirror has settled |
 | WLE, PLE | VDDL | wordline and plateline enables of the addressed row |
 | REFS | VDDL | shorts RBL and RBLB to make Vref |
-| SEN | VDDL | turns the converters and trim DACs on |
+| SEN | VDDL | joins the converter gates to their lines and turns the converters and trim DACs on |
 | LEN | VDDL | latch enable, loads the output hold latch |
 | WB | VDDL | writeback of the latched data to the bitlines |
 | WE | VDDL | forces the latches from D in a write |
-| OVREF | VDDL | joins all ten bitlines inside the REFS window (trim read) |
+| OVREF | VDDL | joins all ten bitlines inside the REFS window and lets go before SEN (trim read) |
 | OVEXT | VDDL | forces the eight data bitlines from VOVR before REFS (threshold test) |
 | D[7:0] | VDDL | write data |
 | T*c*_*b* | VDDL | trim code of column *c*, bit *b*, code 1000 is mid-scale |
@@ -101,23 +107,28 @@ One access takes one cycle of 10 MHz or faster. The benches run 99.5 ns cycles (
 rate measured from the PRE edges stays above 10 MHz. Times are from the start of the cycle, and the
 strobes come from the logic at 1.2 V.
 
-| t (ns) | read | write | trim read | threshold test read |
-|---|---|---|---|---|
-| 0 | PRE on, address set | same | same | same |
-| 8 | PRE off, WLE on | same | same | same |
-| 10 | PLE on | same | same | same, OVEXT on |
-| 17 | | | | OVEXT off |
-| 18 | REFS on | same | REFS and OVREF on | REFS on |
-| 20 | SEN on | WE on | SEN on | SEN on |
-| 26 | LEN on, Q valid | LEN on | LEN on | LEN on |
-| 32 | SEN, REFS off, WB on | WE, REFS off, WB on | SEN, REFS, OVREF off, WB on | as read |
-| 55 | PLE off | same | same | same |
-| 74 | LEN off | same | same | same |
-| 75 | WB off, PRE on | same | same | same |
-| 85 | WLE off | same | same | same |
+| t (ns) | read | write | read-modify-write | trim read | threshold test read |
+|---|---|---|---|---|---|
+| 0 | PRE and CLAMP on, address and D set | same | same | same | same |
+| 8 | PRE off, WLE on | same | same | same | same |
+| 10 | PLE on | same | same | same | same, OVEXT on |
+| 12 | | | | REFS and OVREF on | |
+| 17 | | | | | OVEXT off |
+| 17.5 | | | | OVREF off | |
+| 18 | REFS on | same | same | | REFS on |
+| 20 | SEN on | | SEN on | SEN on | SEN on |
+| 28 | CLAMP off | same, WE on | CLAMP off | CLAMP off | CLAMP off |
+| 31 | LEN on, Q valid from about 33 | LEN on | LEN on | LEN on | LEN on |
+| 37 | SEN, REFS off, WB on | WE, REFS off, WB on | SEN, REFS off, WE and WB on | as read | as read |
+| 45 | | | WE off | | |
+| 60 | PLE off | same | same | same | same |
+| 74 | LEN off | same | same | same | same |
+| 75 | WB off, PRE and CLAMP on | same | same | same | same |
+| 85 | WLE off | same | same | same | same |
 
 VDDL must stay up for the rest of a cycle once WLE is asserted. Q is held from one LEN to the next,
-so the logic can sample it at the end of the cycle, after PRE has risen.
+so the logic can sample it at the end of the cycle, after PRE has risen. In a read-modify-write
+cycle Q holds the read data from about 33 ns until WE, and the written data after it.
 
 ## Running it
 
