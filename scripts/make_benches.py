@@ -40,13 +40,21 @@ def patterns():
 def margin():
     accesses = [Access("read", 0, cycle.CHECKERBOARD[0]), Access("read", 1, cycle.CHECKERBOARD[1])]
     waves = cycle.stimulus(accesses)
-    body = deck.sample_checks(accesses) + ["let one = 10", "let zero = 10"]
+    # The converter gates join the lines as the level-shifted SEN rises, which trails the pin by up
+    # to a few nanoseconds at the slow corners, so the lines are read as it starts to rise.
+    body = deck.sample_checks(accesses) + [
+        "meas tran vdda_level find v(vdda) at=1n",
+        "let sen_start = vdda_level / 10",
+        "let one = 10",
+        "let zero = 10",
+    ]
     for index, access in enumerate(accesses):
-        at = index * cycle.PERIOD_NS + cycle.TAKEN_NS
-        body.append(f"meas tran vref{index} find v(xnyacs.xcols.rbl) at={at:g}n")
+        base = index * cycle.PERIOD_NS
+        body.append(f"meas tran taken{index} when v(xnyacs.sen_hv)=$&sen_start rise=1 td={base:g}n")
+        body.append(f"meas tran vref{index} find v(xnyacs.xcols.rbl) at=$&taken{index}")
         for column in range(8):
             name = f"bl{index}_{column}"
-            body.append(f"meas tran {name} find v(xnyacs.xcols.bl{column}) at={at:g}n")
+            body.append(f"meas tran {name} find v(xnyacs.xcols.bl{column}) at=$&taken{index}")
             if (access.data >> column) & 1:
                 body += keep("one", f"{name} - vref{index}", "lt")
             else:
@@ -56,8 +64,8 @@ def margin():
         'echo "vref_minus_v0 = $&zero"',
         'echo "errors = $&errors"',
     ]
-    save = ["v(vddl)", "v(xnyacs.xcols.rbl)"] + [f"v(xnyacs.xcols.bl{column})" for column in range(8)]
-    save += [f"v(q{column})" for column in range(8)]
+    save = ["v(vddl)", "v(vdda)", "v(xnyacs.sen_hv)", "v(xnyacs.xcols.rbl)"]
+    save += [f"v(xnyacs.xcols.bl{column})" for column in range(8)] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS read margins as the converters take the lines, checkerboard and inverse rows")
     lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(2 * cycle.PERIOD_NS)
     return lines + control(body, save)

@@ -118,8 +118,8 @@ strobes come from the logic at 1.2 V.
 | 18 | REFS on | same | same | | REFS on |
 | 20 | SEN on | | SEN on | SEN on | SEN on |
 | 28 | CLAMP off | same, WE on | CLAMP off | CLAMP off | CLAMP off |
-| 31 | LEN on, Q valid from about 33 | LEN on | LEN on | LEN on | LEN on |
-| 37 | SEN, REFS off, WB on | WE, REFS off, WB on | SEN, REFS off, WE and WB on | as read | as read |
+| 31 | LEN on, SEN off, Q valid from about 33 | LEN on | LEN on, SEN off | as read | as read |
+| 37 | REFS off, WB on | WE, REFS off, WB on | REFS off, WE and WB on | as read | as read |
 | 45 | | | WE off | | |
 | 60 | PLE off | same | same | same | same |
 | 74 | LEN off | same | same | same | same |

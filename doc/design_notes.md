@@ -123,7 +123,8 @@ A 1.2 uA replica could not hold M against the 1 ns in which the converter sinks 
 from 0.907 V to 0.65 V and was still 0.76 V at the release. A stronger replica that joined M only
 during SEN dumped its floating inner node into M and lifted SENP to 1.33 V, which pulled the data
 line's gate 8 mV below the reference gates through the converter's gate-drain overlap. The clamp
-replica is now eight times the first one (9.6 uA) and runs whenever CLAMP is high.
+replica is now sixteen times the first one (19 uA) and runs whenever CLAMP is high. At eight times,
+a column reading a clear 1 at ss_cold still pulled M down to 0.17 V.
 
 ## DATA drew current at the clamp level
 The writeback driver's data inverter in every bl_io had DATA, which rests at the clamp level near
@@ -153,6 +154,35 @@ stopped at the second, second-order gear stopped at the first, and trtol 1 ran t
 times the CPU time. A 0.3 ns step limit ran through with fewer timepoints than no limit (665 against
 801 in three macro cycles at tt), so every deck now holds the step to 0.3 ns. Each level shifter's
 inner nodes also got their wire estimate (2 fF), because SET had been coupled 0.4 V below ground.
+
+## SEN's edges reached the sense node
+The converter and the trim sink were first switched at their drains, next to SENP. With SEN held to
+37 ns, the latches that fired first kicked PC and PG through their copies while slower columns were
+still deciding. With SEN turned off as LEN rose, the drain switches left their channel charge on
+SENP, and every trim code went to 14 or 15 (about 40 mV at tt). The SEN switches of the converters
+and trim sinks now sit at their sources, and SEN falls as LEN rises. A clear 1 and a clear 0 then
+read correctly at ss_cold, and at tt every column gets code 6, with the untrimmed flip 10.1 mV above
+the midpoint and the trimmed one 4.4 mV (sense slice, no mismatch).
+
+## Columns interact at ss_cold (open)
+At ss and ss_cold, columns with no mismatch get different trim codes (2, 3 and 8 in one run), and the
+trimmed search stops where a column reads 0 at a bitline 10.5 mV above one it read as 1. At tt every
+column gets the same code. The runs show the columns deciding on each other's data. Three attempts
+are recorded:
+- The latch nodes were cut from the sense nodes at LEN by two matched switches, so no latch swing
+  could reach the copies. A column reading a clear 1 at ss_cold then fired from near ground (M at
+  0.17 V, 5 mV between the nodes), the two switches' charge split unevenly, and the column read 0
+  with its line 500 mV above Vref. Withdrawn.
+- SEN was turned off as LEN rose, so no copy or converter runs while the latches fire. The crossings
+  went away, but the drain switches' charge moved every code to 14 or 15. A dummy switch on DATA
+  overcompensated (codes 1 at tt, and a clear 1 read as 0 at ss_cold). The switches were then moved
+  to the sources (kept, see above), and the codes at ss still split.
+- Decoupling capacitors on PC (0.5 pF) and TG (0.3 pF) gave every column the same code, but the
+  reference stack and the trim line then settled too slowly, every code went to 0, and the trimmed
+  error at tt rose to 17 to 21 mV. Withdrawn.
+The remaining coupling is during the integration, where a column with a clear signal moves its sense
+node by hundreds of millivolts and its copy's cascode carries that into PC and PG while a column near
+its flip is still integrating. The threshold samples at ss_cold can stop on such a crossing.
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
