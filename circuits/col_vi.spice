@@ -8,10 +8,8 @@ XG BL SEN G VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1
 XGR G SENB NB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u   ; rest level
 
 * CONVERTER
-* The SEN switch sits at the source, so SEN's edges never reach SENP. SEN falls as LEN rises, and
-* with every converter and copy off no latch's swing can move another column's decision.
-XN SENP G S VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; unit, as in ref_vi
-XS S SEN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; SEN switch, 3 mV at 8 uA, as in ref_vi
+XN D G VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; unit, as in ref_vi
+XS SENP SEN D VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; SEN switch
 
 * REFERENCE COPY
 * PG and PC stay biased between reads, so the copy is cut at its source. A switch at the drain

@@ -8,10 +8,10 @@ XGR1 G1 SENB NB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u 
 XGR0 G0 SENB NB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * CONVERTERS
-XN1 PC G1 S1 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; unit, gm/ID 5 at 1.0 V, 8 uA, 4 um2 for 3.5 mV
-XN2 PC G0 S2 VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; unit
-XS1 S1 SEN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; source switch, as the column's
-XS2 S2 SEN VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XN1 D1 G1 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit, gm/ID 5 at 1.0 V, 8 uA, 4 um2 for 3.5 mV
+XN2 D2 G0 VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; unit
+XS1 PC SEN D1 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as the column's
+XS2 PC SEN D2 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PRE-BIAS
 * Between reads two replica units on NB take over the diode current, so PG and PC stay within a

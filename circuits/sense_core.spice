@@ -30,10 +30,9 @@ Xtrim7 TB7_0 TB7_1 TB7_2 TB7_3 G7 TG SEN SENB SENP7 VDDA VSS trim_dac
 * Two halves, one on each reference converter gate, so that every gate node carries the same gate load as a
 * data gate with its trim sink. Together they give 16 LSB into the TG diode. Between reads a
 * replica pair on NB carries the same current, so TG never floats.
-XB1 TG G8 BS1 VSS sg13_hv_nmos w=0.32u l=2u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u    ; as the trim sink
-XB2 TG G9 BS2 VSS sg13_hv_nmos w=0.32u l=2u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u    ; as the trim sink
-XBS1 BS1 SEN VSS VSS sg13_hv_nmos w=0.64u l=0.45u ng=1 as=0.22p ad=0.22p ps=1.96u pd=1.96u ; source switch, as the trim sink's
-XBS2 BS2 SEN VSS VSS sg13_hv_nmos w=0.64u l=0.45u ng=1 as=0.22p ad=0.22p ps=1.96u pd=1.96u
+XB1 BD G8 VSS VSS sg13_hv_nmos w=0.32u l=2u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u     ; as the trim sink
+XB2 BD G9 VSS VSS sg13_hv_nmos w=0.32u l=2u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u     ; as the trim sink
+XBS TG SEN BD VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u    ; SEN switch for both halves
 XBQ BQ NB VSS VSS sg13_hv_nmos w=0.64u l=2u ng=1 as=0.22p ad=0.22p ps=1.96u pd=1.96u     ; replica of XB1 and XB2
 XBQS TG SENB BQ VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u  ; as XBS, on while SEN is low
 XBD TG TG VDDA VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u ; 16 LSB, gm/ID 14 at 0.53 uA/um, short L for a fast TG line

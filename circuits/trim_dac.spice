@@ -19,6 +19,6 @@ XA3 SENP TG A3 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u p
 * FIXED SINK
 * The sink converts the column's own converter gate, so it equals 8 LSB at the threshold and tracks
 * the converter over corners. Its gate load is repeated on G1 and G0 by the trim bias halves.
-XK SENP G K VSS sg13_hv_nmos w=0.32u l=2u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u     ; 8 LSB, 0.16 of a converter unit, so 1 LSB is 4 mV at gm/ID 5
-XKS K SEN VSS VSS sg13_hv_nmos w=0.64u l=0.45u ng=1 as=0.22p ad=0.22p ps=1.96u pd=1.96u  ; source switch, as the converter's
+XK K G VSS VSS sg13_hv_nmos w=0.32u l=2u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u      ; 8 LSB, 0.16 of a converter unit, so 1 LSB is 4 mV at gm/ID 5
+XKS SENP SEN K VSS sg13_hv_nmos w=0.32u l=0.45u ng=1 as=0.11p ad=0.11p ps=1.32u pd=1.32u  ; SEN switch
 .ends trim_dac

@@ -22,7 +22,7 @@ WINDOWS = {
     "LEN": (31, 74),  # falls before PRE rises, so the latch lets go before its precharge
     "WB": (37, 75),
 }
-SENSE = (20, 31)  # off as the latch fires, so no latch's swing reaches another column's currents
+SENSE = (20, 37)
 WRITE = (28, 37)  # after CLAMP lets go of the latch nodes
 MODIFY_WRITE = (37, 45)  # overpowers the latch after Q has loaded the read data
 MODIFY_SAMPLE_NS = 36  # Q holds the read data from LEN until the write

@@ -94,12 +94,13 @@ def tran(stop_ns, step_ns=2):
     # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V), so every node has a DC path.
     # noopiter goes straight to gmin stepping. The plain Newton start never converged on these
     # decks, at any corner, and cost 101 iterations a run; the operating point is the same.
-    # A latch fires within a few tenths of a nanosecond. With longer steps, trap accepted a step across
-    # the firing at sf_cold and then stopped with "timestep too small", so the step is held to 0.3 ns.
+    # A latch fires within a few tenths of a nanosecond. With longer steps, or plain trapezoidal
+    # integration, the macro stopped with "timestep too small" as the latches fired at sf_cold, so the
+    # step is held to 0.3 ns and the trapezoidal rule is damped slightly (xmu 0.45).
     return [
         "",
         ".option noopiter",
-        ".option method=trap reltol=1e-3 num_threads=1 rshunt=1e12",
+        ".option method=trap xmu=0.45 reltol=1e-3 num_threads=1 rshunt=1e12",
         f".tran {step_ns}n {stop_ns:g}n 0 {MOST_STEP_NS}n",
     ]
 

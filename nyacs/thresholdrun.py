@@ -68,7 +68,7 @@ class Slice:
         for attempt, options in enumerate((None, *TIGHTER)):
             if options:
                 self.retries += 1
-                lines = [options if line.startswith(".option") and "method=" in line else line for line in lines]
+                lines = [options if line.startswith(".option method=") else line for line in lines]
             try:
                 figures = ngspice.run(lines, self.folder, f"{name}_{attempt}" if attempt else name, expect)
                 break
