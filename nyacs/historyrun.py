@@ -45,9 +45,7 @@ def main():
         print(f"{name}_shift_mv = {max(shifts, key=abs):.2f}")
         worst = max(worst, max(abs(shift) for shift in shifts))
     print(f"threshold_history_mv = {worst:.2f}")
-    print(f"reads = {slice_.reads}")
-    print(f"reads_run_again = {slice_.retries}")
-    print(f"crossed_columns = {slice_.crossed}")
+    slice_.print_counts()
 
 
 if __name__ == "__main__":

@@ -89,6 +89,11 @@ class Slice:
                     self.forcing_error = max(self.forcing_error, abs(line - vovr))
         return read, figures
 
+    def print_counts(self):
+        print(f"crossed_columns = {self.crossed}")
+        print(f"reads = {self.reads}")
+        print(f"reads_run_again = {self.retries}")
+
     def trim(self):
         codes = [0] * 8
         temperature = None
@@ -143,9 +148,7 @@ def main():
             print(f"{label}_column{index}_mv = {(value - midpoint) * 1e3:.2f}")
         print(f"{label}_error_mv = {error * 1e3:.2f}")
         print(f"{label}_worst_column = {column}")
-    print(f"crossed_columns = {slice_.crossed}")
-    print(f"reads = {slice_.reads}")
-    print(f"reads_run_again = {slice_.retries}")
+    slice_.print_counts()
 
     # FORCING PATH
     # OVEXT must force the eight data lines and leave RBL to its cell, whatever VOVR is.

@@ -154,15 +154,17 @@ stopped at the second, second-order gear stopped at the first, and trtol 1 ran t
 times the CPU time. A 0.3 ns step limit ran through with fewer timepoints than no limit (665 against
 801 in three macro cycles at tt), so every deck now holds the step to 0.3 ns. Each level shifter's
 inner nodes also got their wire estimate (2 fF), because SET had been coupled 0.4 V below ground.
+With the final sense latch a read-modify-write deck still stopped at sf_cold at 132.8 ns, at the
+second cycle's latch firing. The same deck ran through with trapezoidal integration damped by xmu
+0.45 (138 CPU-s) and with a 0.15 ns step (170 CPU-s), so the decks use xmu 0.45 with the 0.3 ns step.
+The operating point of that deck at ff_hot fails with or without noopiter (open).
 
 ## SEN's edges reached the sense node
-The converter and the trim sink were first switched at their drains, next to SENP. With SEN held to
-37 ns, the latches that fired first kicked PC and PG through their copies while slower columns were
-still deciding. With SEN turned off as LEN rose, the drain switches left their channel charge on
-SENP, and every trim code went to 14 or 15 (about 40 mV at tt). The SEN switches of the converters
-and trim sinks now sit at their sources, and SEN falls as LEN rises. A clear 1 and a clear 0 then
-read correctly at ss_cold, and at tt every column gets code 6, with the untrimmed flip 10.1 mV above
-the midpoint and the trimmed one 4.4 mV (sense slice, no mismatch).
+The converter and the trim sink are switched at their drains, next to SENP. With SEN turned off as
+LEN rose, those switches left their channel charge on SENP, and every trim code went to 14 or 15
+(about 40 mV at tt). Moving the switches to the sources kept that charge off SENP, but left each
+source floating between reads, and the macro then stopped with "timestep too small" as the latches
+fired at every corner tried. The switches are back at the drains and SEN stays on to 37 ns.
 
 ## Columns interact at ss_cold (open)
 At ss and ss_cold, columns with no mismatch get different trim codes (2, 3 and 8 in one run), and the
@@ -175,8 +177,8 @@ are recorded:
   with its line 500 mV above Vref. Withdrawn.
 - SEN was turned off as LEN rose, so no copy or converter runs while the latches fire. The crossings
   went away, but the drain switches' charge moved every code to 14 or 15. A dummy switch on DATA
-  overcompensated (codes 1 at tt, and a clear 1 read as 0 at ss_cold). The switches were then moved
-  to the sources (kept, see above), and the codes at ss still split.
+  overcompensated (codes 1 at tt, and a clear 1 read as 0 at ss_cold). With the switches at the
+  sources the codes at ss still split, and the macro stalled (see above). Withdrawn.
 - Decoupling capacitors on PC (0.5 pF) and TG (0.3 pF) gave every column the same code, but the
   reference stack and the trim line then settled too slowly, every code went to 0, and the trimmed
   error at tt rose to 17 to 21 mV. Withdrawn.
