@@ -24,8 +24,6 @@ WINDOWS = {
 }
 SENSE = (20, 37)
 WRITE = (28, 37)  # after CLAMP lets go of the latch nodes
-MODIFY_WRITE = (37, 45)  # overpowers the latch after Q has loaded the read data
-MODIFY_SAMPLE_NS = 36  # Q holds the read data from LEN until the write
 OVERWRITE_REFERENCE = (12, 17.5)  # with REFS, so the cells settle at the joined level; released 2.5 ns before SEN
 FORCE = (10, 17)
 PRECHARGE_END = 8
@@ -37,24 +35,18 @@ TAKEN_NS = 19.9  # the converter gates join the lines at SEN, so line levels are
 
 @dataclass
 class Access:
-    kind: str  # read, write, modify (a read, then a write of `written` in the same cycle), trim, threshold
+    kind: str  # read, write, trim, threshold
     row: int
     data: int = 0  # written byte, or byte expected by a read
     check: bool = True
-    written: int = 0  # byte that a modify writes
 
     def __post_init__(self):
-        if self.kind not in ("read", "write", "modify", "trim", "threshold"):
+        if self.kind not in ("read", "write", "trim", "threshold"):
             raise ValueError(f"unknown access kind {self.kind!r}")
         if not 0 <= self.row < 16:
             raise ValueError(f"row {self.row} outside 0..15")
-        if not 0 <= self.data < 256 or not 0 <= self.written < 256:
-            raise ValueError(f"data {self.data} or {self.written} outside one byte")
-
-    @property
-    def sample_ns(self):
-        """When Q holds this access's read data, from the start of its cycle."""
-        return MODIFY_SAMPLE_NS if self.kind == "modify" else SAMPLE_NS
+        if not 0 <= self.data < 256:
+            raise ValueError(f"data {self.data} outside one byte")
 
 
 @dataclass
@@ -104,10 +96,9 @@ def stimulus(accesses, trim_codes=None, start_ns=0.0):
             continue
         for bit in range(4):
             waves.level(f"A{bit}", base, (access.row >> bit) & 1)
-        if access.kind in ("write", "modify"):
-            written = access.data if access.kind == "write" else access.written
+        if access.kind == "write":
             for column in range(8):
-                waves.level(f"D{column}", base, (written >> column) & 1)
+                waves.level(f"D{column}", base, (access.data >> column) & 1)
         waves.level("PRE", base + PRECHARGE_END, 0)
         waves.level("CLAMP", base + RELEASE_NS, 0)
         for name, (on, off) in WINDOWS.items():
@@ -121,9 +112,6 @@ def stimulus(accesses, trim_codes=None, start_ns=0.0):
         else:
             waves.level("SEN", base + SENSE[0], 1)
             waves.level("SEN", base + SENSE[1], 0)
-        if access.kind == "modify":
-            waves.level("WE", base + MODIFY_WRITE[0], 1)
-            waves.level("WE", base + MODIFY_WRITE[1], 0)
         if access.kind == "trim":
             waves.level("OVREF", base + OVERWRITE_REFERENCE[0], 1)
             waves.level("OVREF", base + OVERWRITE_REFERENCE[1], 0)
@@ -150,11 +138,10 @@ PATTERNS = {
 
 
 def pattern_accesses(names=tuple(PATTERNS)):
-    """Every pattern written to all 16 rows and read back. Each pattern is read in the cycle that
-    writes the next, so four patterns take 80 cycles."""
-    patterns = [PATTERNS[name] for name in names]
-    accesses = [Access("write", row, patterns[0][row]) for row in range(16)]
-    for rows, following in zip(patterns, patterns[1:]):
-        accesses += [Access("modify", row, rows[row], written=following[row]) for row in range(16)]
-    accesses += [Access("read", row, patterns[-1][row]) for row in range(16)]
+    """Every pattern written to all 16 rows and read back."""
+    accesses = []
+    for name in names:
+        rows = PATTERNS[name]
+        accesses += [Access("write", row, rows[row]) for row in range(16)]
+        accesses += [Access("read", row, rows[row]) for row in range(16)]
     return accesses

@@ -114,9 +114,9 @@ def sample_checks(accesses, start_ns=0.0):
         "let bits_read = 0",
     ]
     for index, access in enumerate(accesses):
-        if access is None or access.kind not in ("read", "modify") or not access.check:
+        if access is None or access.kind != "read" or not access.check:
             continue
-        at = start_ns + index * cycle.PERIOD_NS + access.sample_ns
+        at = start_ns + index * cycle.PERIOD_NS + cycle.SAMPLE_NS
         for column in range(8):
             name = f"q{index}_{column}"
             expected = (access.data >> column) & 1

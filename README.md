@@ -39,37 +39,42 @@ the sense path's offset.
 ## Results
 
 Figures from the CI run of this design (`bash .ci/run` on a fresh clone, `signoff run` of
-`signoff/nyacs.toml`, 80 minutes on 8 cores), all on the transistor schematic. The specification's
-limit is in the second column. A row marked pending stands in `signoff/pending` with its reason.
+`signoff/nyacs.toml` on 8 cores), all on the transistor schematic, and from single `signoff sim`
+runs of the same benches where marked. The specification's limit is in the second column. A row
+marked pending stands in `signoff/pending` with its reason.
 
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
-| four patterns, bits wrong | 0 | 0 of 512 | tt | met |
-| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at each | tt, ss_cold, ff_hot, fs_hot; sf_cold stops in its trim | pending |
-| cycle rate of the trimmed run | at least 10 MHz | 10.05 MHz | same four | pending |
-| V1 - Vref, worst cell | at least 120 mV | 297 to 315 mV | tt, ss_cold, ff_hot, fs_hot; sf_cold stops | pending |
-| Vref - V0, worst cell | at least 120 mV | 369 to 379 mV | same four | pending |
-| threshold error after trim | at most 25 mV | 99 to 164 mV | 28 of 40 samples over five corners | pending |
-| threshold error before trim | printed | 189 to 232 mV | same 28 samples | stretch |
-| read access, WL rise to Q | at most 30 ns | 18.2 to 18.4 ns | tt, ss_cold, ff_hot, fs_hot; sf_cold stops | pending |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 179 uA | tt | met |
-| decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
-| data bitline against VOVR at release (own row) | at most 5 mV | 0.03 to 0.11 mV | same 28 samples | pending |
-| RBL spread over forced reads (own row) | at most 5 mV | 0.02 to 2.2 mV | same 28 samples | pending |
-| highest WL or PL at power-up and VDDL loss (own row) | at most 0.3 V | 0.09 and 0.13 V | ff_hot, fs_hot; the others stop | pending |
-| bits wrong after power-up and VDDL loss (own row) | 0 | 8 | ff_hot, fs_hot | pending |
-| ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 | tt | met |
-| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V | tt | met |
+| four patterns, bits wrong | 0 | @PT@ | tt | @PTS@ |
+| four patterns with trimmed codes, bits wrong | 0 | no figure where the operating point fails | @PTRC@ | pending |
+| V1 - Vref, worst cell | at least 120 mV | 392 to 410 mV | five corners | met |
+| Vref - V0, worst cell | at least 120 mV | 392 to 413 mV | five corners | met |
+| threshold error after trim | at most 25 mV | @TT@ | @TTC@ | pending |
+| threshold error before trim | printed | @TU@ | same samples | stretch |
+| Vref against the midpoint (own row) | within 5 mV | @RO@ | @ROC@ | pending |
+| threshold shift with the read's history (own row) | at most 2 mV | @TH@ | tt, ss_cold | @THS@ |
+| read access, WL rise to Q | at most 30 ns | @RA@ | @RAC@ | @RAS@ |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | @SUP@ | tt | @SUPS@ |
+| decoder lines at the wrong level (own row) | 0 | @DEC@ | five corners | @DECS@ |
+| data bitline against VOVR at release (own row) | at most 5 mV | @FD@ | samples that finish | pending |
+| RBL spread over forced reads (own row) | at most 5 mV | @FS@ | samples that finish | pending |
+| power-up and VDDL loss (own rows) | 0.3 V, 0 bits | stops with "timestep too small" at 828 ns | tt (single run) | pending |
+| ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | @PR@ | tt | met |
+| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | @VC@ | tt | met |
 | model against transistors | at most 8 mV | | no model yet | pending |
 
-The decoder bench of the same run also prints WL and PL rise times of 0.63 to 1.98 ns from the WLE
-and PLE pins over the five corners.
+The lines are read as the level-shifted SEN starts to rise, when the converter gates join them,
+so V1, V0, Vref and the thresholds are the levels that the comparison takes.
 
-The sense path is the open problem. Every column flips about 100 to 230 mV above the midpoint, far
-outside the trim range, so the trim search ends at code 0000 and reads work only on the size of the
-cell signal. The power-up bench, and the margin and access benches at sf_cold, stop with "timestep
-too small" before they print, and 12 of the 40 threshold samples stop because a column's decisions
-cross over by up to 2 mV next to its flip. `doc/design_notes.md` keeps what is known of each.
+The sense path now decides on settled currents. The mirror lines are pre-biased, the sense nodes
+are clamped to a replica of the PC level until the mirror has settled, and the converter gates join
+the lines after the reference short. Vref lands within 1.4 mV of the midpoint in every threshold
+sample, and in sense-slice runs with no mismatch the untrimmed flips at tt sat 2 to 20 mV above the
+midpoint and the trimmed ones within 0.3 to 4 mV. Two problems stay open, both described in
+`doc/design_notes.md`. Columns decide on each other's data near their flips, so some threshold
+samples stop where a column's decisions cross over by 8 to 11 mV, more than the search's 4 mV
+resolution, and the trim at ss and ss_cold gives unequal codes. The macro's operating point fails in
+some decks (the trimmed pattern runs), and the power-up bench stops at 828 ns.
 
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
@@ -107,28 +112,26 @@ One access takes one cycle of 10 MHz or faster. The benches run 99.5 ns cycles (
 rate measured from the PRE edges stays above 10 MHz. Times are from the start of the cycle, and the
 strobes come from the logic at 1.2 V.
 
-| t (ns) | read | write | read-modify-write | trim read | threshold test read |
-|---|---|---|---|---|---|
-| 0 | PRE and CLAMP on, address and D set | same | same | same | same |
-| 8 | PRE off, WLE on | same | same | same | same |
-| 10 | PLE on | same | same | same | same, OVEXT on |
-| 12 | | | | REFS and OVREF on | |
-| 17 | | | | | OVEXT off |
-| 17.5 | | | | OVREF off | |
-| 18 | REFS on | same | same | | REFS on |
-| 20 | SEN on | | SEN on | SEN on | SEN on |
-| 28 | CLAMP off | same, WE on | CLAMP off | CLAMP off | CLAMP off |
-| 31 | LEN on, SEN off, Q valid from about 33 | LEN on | LEN on, SEN off | as read | as read |
-| 37 | REFS off, WB on | WE, REFS off, WB on | REFS off, WE and WB on | as read | as read |
-| 45 | | | WE off | | |
-| 60 | PLE off | same | same | same | same |
-| 74 | LEN off | same | same | same | same |
-| 75 | WB off, PRE and CLAMP on | same | same | same | same |
-| 85 | WLE off | same | same | same | same |
+| t (ns) | read | write | trim read | threshold test read |
+|---|---|---|---|---|
+| 0 | PRE and CLAMP on, address and D set | same | same | same |
+| 8 | PRE off, WLE on | same | same | same |
+| 10 | PLE on | same | same | same, OVEXT on |
+| 12 | | | REFS and OVREF on | |
+| 17 | | | | OVEXT off |
+| 17.5 | | | OVREF off | |
+| 18 | REFS on | same | | REFS on |
+| 20 | SEN on | | SEN on | SEN on |
+| 28 | CLAMP off | same, WE on | CLAMP off | CLAMP off |
+| 31 | LEN on, Q valid from about 33 | LEN on | LEN on | LEN on |
+| 37 | SEN, REFS off, WB on | WE, REFS off, WB on | as read | as read |
+| 60 | PLE off | same | same | same |
+| 74 | LEN off | same | same | same |
+| 75 | WB off, PRE and CLAMP on | same | same | same |
+| 85 | WLE off | same | same | same |
 
 VDDL must stay up for the rest of a cycle once WLE is asserted. Q is held from one LEN to the next,
-so the logic can sample it at the end of the cycle, after PRE has risen. In a read-modify-write
-cycle Q holds the read data from about 33 ns until WE, and the written data after it.
+so the logic can sample it at the end of the cycle, after PRE has risen.
 
 ## Running it
 
@@ -139,14 +142,14 @@ While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
-| `make demo` | compiles the ferroelectric model and runs the four patterns at the typical corner |
+| `make demo` | compiles the ferroelectric model and runs the four patterns at the typical corner (about 70 CPU-minutes) |
 | `make test` | compiles, runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make benches` | writes the generated benches in `benches/` again |
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |
 | `make gmid` | writes the gm/ID tables in `doc/gmid/` again |
 
 CI (`.ci/run`) installs the Python packages and runs `make test`. The untrimmed patterns at every
-corner (a stretch row) are left to `make untrim` because they would add about five CPU-hours to
+corner (a stretch row) are left to `make untrim` because they would add about four CPU-hours to
 CI, and `make untrim` has not been run yet.
 
 ## Layout of the repository

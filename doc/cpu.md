@@ -1,36 +1,40 @@
 # CPU time
 
-Every figure here is wall time of one ngspice process on one thread, taken while other simulations
+Every figure here is CPU time of one ngspice process on one thread, taken while other simulations
 shared the machine's 8 cores, so it reads high against an idle machine.
 
-## Measured
+## Where the time goes
 
-| run | what it simulates | time | load |
-|---|---|---|---|
-| two-cycle macro deck (write, read), gear, reltol 1e-3, tt | whole macro, about 1,680 PSP devices and 160 ferroelectric capacitors | 46 s, about 20 s a cycle | 4 other runs |
-| same deck, later circuit (LV complement in the level shifters, gate-driven pins), gear | same | 69 s, about 34 s a cycle; 1,870 Newton iterations a cycle | 11 other runs |
-| first three cycles of the trimmed pattern deck at sf_cold, trap | same | about 36 s a cycle (gear: about 78 s a cycle, and it stalled) | 11 other runs |
-| trim read in `patterns_trim`, one full cycle with its operating point, gear | same | 60 to 110 s | 11 other runs |
-| one sense slice read, 36 ns, tt, gear | sense slice, about 650 PSP devices | 7.0 s, of which 1.6 s is the operating point | 2 other runs |
-| `threshold` sample at ss_cold | 1 midpoint read, 4 trim reads, two searches | 23 and 37 slice reads, about 7 min | 9 other runs |
+A macro cycle costs about 33 CPU-seconds on a loaded machine: a typical pattern run of 80 cycles
+with its operating point took 2,624 CPU-seconds. `.option acct` on the access bench put 90 of
+117.5 s of transient time in device evaluation, about 4.4 Newton iterations an attempted timepoint,
+and 54% of the accepted timepoints within 1 ns after one of the pin edges, so the cost follows the
+device count and the number of edges in a cycle. The macro holds about 1,580 PSP devices (1,420
+outside the array) and 160 ferroelectric capacitors. A sense-slice read (38 ns) costs 10 to 20
+CPU-seconds, and a threshold sample takes 15 to 23 reads.
 
-## The CI run
+## Levers measured
 
-The whole CI run (`bash .ci/run` on a fresh clone, 8 cores) took 80 minutes. Its typical pattern
-run took 55 minutes for 128 cycles, about 26 s a cycle with all 8 cores busy, and the threshold
-samples took 20 to 38 slice reads each. The order in the configuration did not hold: signoff ran
-the threshold samples beside the pattern runs and the short benches last.
+Each lever was measured on the same deck before and after and kept only where the bench's figures
+stayed within their resolution.
 
-## Budget for CI
+| lever | deck | before | after | figures |
+|---|---|---|---|---|
+| KLU in the macro decks | access, tt | 138 CPU-s | 113 CPU-s | same 859 timepoints, t_access_ns and errors |
+| pins driven from a source through 1 kohm (not in the power-up bench) | access, tt | 859 timepoints | 798 timepoints | t_access_ns +0.01 ns, vref_minus_v0 +1.3 mV in the margin bench |
+| light level shifters on the 32 static trim pins (64 fewer MOS) | access, tt | 106 CPU-s | 100 CPU-s | same |
+| operating point straight to gmin stepping (noopiter) | access, tt | 466 op iterations | 365 op iterations | same solution at five corners |
+| the four above together | access, tt, run beside the base | 131 to 134 CPU-s | 86 to 93 CPU-s | as above |
+| 10 ns print step in place of 2 ns | access, tt | 798 timepoints | 764 timepoints | the power-up bench stalled, so not kept |
+| step held to 0.3 ns | three macro cycles, tt | 801 timepoints | 665 timepoints | same errors, needed at sf_cold |
+| read one pattern and write the next in one cycle | pattern runs | 128 cycles | 80 cycles | 0 of 512 bits wrong at tt with the first sense latch; withdrawn, see below |
+| trim reads stop once Q holds | patterns_trim | 99 ns a trim read | 42 ns | Q sampled 9 ns after LEN |
+| threshold search from near the flip | threshold, known cases at 4 mV | 25 reads | 13 reads | same flips (tests) |
 
-| bench | runs | CPU each | CPU in all |
-|---|---|---|---|
-| `patterns_trim` | 5 corners | 4 trim cycles and 128 pattern cycles, about 65 min | 325 min |
-| `patterns_tt` | tt | 128 cycles, about 60 min | 60 min |
-| `threshold` | 5 corners x 8 samples | about 7 min | 280 min |
-| `margin`, `access`, `supply`, `powerup`, `decoder`, `fe_loop` | 5 corners each, `supply` and `fe_loop` tt only | 1 to 5 min | about 60 min |
+The KLU-only lever was not applied to the sense slice, where it took more operating-point
+iterations and other timepoints.
 
-That is about 725 CPU-min, or about 90 min on 8 cores. The CI run above took 80 minutes, close to
-the 90 minutes that CI may take, so the next change must buy time before it adds runs. The pattern benches have `minutes = 110` and the threshold
-samples `minutes = 60`. The untrimmed patterns at every corner would add about 5 CPU-hours, so they
-are the make target `make untrim` and stay out of CI.
+The read-modify-write cycle wrote the next pattern by overpowering the latch while LEN held it. With
+the final sense latch the typical pattern run stopped with "timestep too small" at 3.22 us, 38 ns
+into the 33rd cycle, as that write began, so the pattern runs are back to separate write and read
+cycles (128).

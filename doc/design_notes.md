@@ -186,6 +186,19 @@ The remaining coupling is during the integration, where a column with a clear si
 node by hundreds of millivolts and its copy's cascode carries that into PC and PG while a column near
 its flip is still integrating. The threshold samples at ss_cold can stop on such a crossing.
 
+## The macro's operating point fails at some corners (open)
+In the CI run of the final design the operating point failed ("Transient op failed, timestep too
+small") in the trimmed pattern deck at ff_hot and sf_cold, in a trim read at tt, and in a
+read-modify-write deck at ff_hot, while other macro decks at the same corners converged (the margin
+bench at all five, the typical pattern run at tt). Which part of the final sense path makes the
+operating point fragile is not found yet. The rows that these runs feed stay pending.
+
+## A write against a held latch stopped the run
+The pattern runs first read one pattern and wrote the next in the same cycle, with WE overpowering
+the latch while LEN held it. In the CI run of the final design the typical pattern run stopped with
+"timestep too small" 38 ns into its 33rd cycle, as that write began, after reading 136 bits. The
+pattern runs are back to separate write and read cycles, in which WE forces the latch before LEN.
+
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
 wrdata line. The clamp strobe is called CLAMP.
