@@ -98,7 +98,8 @@ is a pending row is not shown yet.
      - Replica units on NB hold PG, PC and TG near their read levels between reads. CLAMP holds SENP
        and DATA at a stiff replica of the PC level until the mirror has settled, an equalizer lets go
        after the clamp switches, and the decision integrates from 28 ns to LEN at 31 ns. The copy's
-       inner node rests on SENP, so it starts every read from the same level.
+       inner node rests on SENP, so it starts every read from the same level. Columns still decide on
+       each other's data near their flips (design notes).
      - ``history`` (threshold_history), ``powerup`` (powerup_data), ``threshold``
    * - 12
      - The converter gate loads a line with 7.6 fF at 0.5 V and 18.4 fF at 1.5 V, so the shorted
@@ -114,8 +115,9 @@ is a pending row is not shown yet.
        on a machine that may have 2 cores.
      - blocker
      - KLU in the macro decks, pins driven through 1 kohm outside the power-up bench, light trim-pin
-       level shifters, pattern runs that read one pattern and write the next in the same cycle (80
-       cycles), trim reads that stop at 42 ns, threshold searches that start near the flip.
+       level shifters, trim reads that stop at 42 ns, threshold searches that start near the flip.
+       Pattern runs that read one pattern and write the next in one cycle were withdrawn (design
+       notes). The whole CI still takes well over 60 minutes on 8 cores (``doc/cpu.md``).
      - ``doc/cpu.md``
    * - S1
      - With only the levers that had a figure, the 725 CPU-minutes became about 459, about 230 minutes
@@ -129,7 +131,7 @@ is a pending row is not shown yet.
        ground before the release, so the latch decides on its own offset.
      - blocker
      - Both nodes are clamped to the replica level M through matched switches, and the replica
-       (9.6 uA) absorbs the net column current. M and the two nodes fall for a clear 1, but equally.
+       (19 uA) absorbs the net column current. M and the two nodes fall for a clear 1, but equally.
      - ``patterns_tt``, ``margin``, ``threshold``
    * - S3
      - A trim read that kept OVREF on through SEN averaged the lines' kicks, and a search that keeps
