@@ -38,29 +38,29 @@ the sense path's offset.
 
 ## Results
 
-Figures from the CI run of this design (`bash .ci/run` on a fresh clone, `signoff run` of
-`signoff/nyacs.toml` on 8 cores), all on the transistor schematic, and from single `signoff sim`
-runs of the same benches where marked. The specification's limit is in the second column. A row
+Figures from the CI run of this design (`bash .ci/run` on a fresh clone of the commit before the
+pattern runs went back to 128 cycles, `signoff run` of `signoff/nyacs.toml` on 8 cores), all on the
+transistor schematic, and from single `signoff sim` runs of the same benches where marked. The specification's limit is in the second column. A row
 marked pending stands in `signoff/pending` with its reason.
 
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
-| four patterns, bits wrong | 0 | @PT@ | tt | @PTS@ |
-| four patterns with trimmed codes, bits wrong | 0 | no figure where the operating point fails | @PTRC@ | pending |
+| four patterns, bits wrong | 0 | 0 of 512 with an earlier sense latch (80-cycle run); the CI run of the final latch stopped after 136 bits in a read-modify-write cycle, so the runs are back to 128 cycles, which the CI of this landing runs | tt | met before, not rerun here |
+| four patterns with trimmed codes, bits wrong | 0 | no figure: the operating point fails | ff_hot, sf_cold, and a trim read at tt | pending |
 | V1 - Vref, worst cell | at least 120 mV | 392 to 410 mV | five corners | met |
 | Vref - V0, worst cell | at least 120 mV | 392 to 413 mV | five corners | met |
-| threshold error after trim | at most 25 mV | @TT@ | @TTC@ | pending |
-| threshold error before trim | printed | @TU@ | same samples | stretch |
-| Vref against the midpoint (own row) | within 5 mV | @RO@ | @ROC@ | pending |
-| threshold shift with the read's history (own row) | at most 2 mV | @TH@ | tt, ss_cold | @THS@ |
-| read access, WL rise to Q | at most 30 ns | @RA@ | @RAC@ | @RAS@ |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | @SUP@ | tt | @SUPS@ |
-| decoder lines at the wrong level (own row) | 0 | @DEC@ | five corners | @DECS@ |
-| data bitline against VOVR at release (own row) | at most 5 mV | @FD@ | samples that finish | pending |
-| RBL spread over forced reads (own row) | at most 5 mV | @FS@ | samples that finish | pending |
+| threshold error after trim | at most 25 mV | 4.3 to 13.6 mV (tt, ff_hot), 8.7 to 26.2 mV (ss_cold) | 18 samples that finished, the others stop on crossed decisions | pending |
+| threshold error before trim | printed | 4.0 to 23.7 mV | same samples | stretch |
+| Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | every sample read (29 of 40 when counted) | pending while samples stop |
+| threshold shift with the read's history (own row) | at most 2 mV | 10.9 mV (tt), 17.1 mV (ss_cold), single runs | tt, ss_cold | pending |
+| read access, WL rise to Q | at most 30 ns | 23.19 to 23.58 ns | five corners, single runs | met |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 166.3 uA, single run | tt | met |
+| decoder lines at the wrong level (own row) | 0 | 0 in the first landing's CI run; decoder unchanged but for wire estimates in the level shifters | five corners | met before |
+| data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | samples that finish | pending |
+| RBL spread over forced reads (own row) | at most 5 mV | at most 1.52 mV | samples that finish | pending |
 | power-up and VDDL loss (own rows) | 0.3 V, 0 bits | stops with "timestep too small" at 828 ns | tt (single run) | pending |
-| ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | @PR@ | tt | met |
-| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | @VC@ | tt | met |
+| ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 (first landing's CI run, model unchanged) | tt | met |
+| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V (same run) | tt | met |
 | model against transistors | at most 8 mV | | no model yet | pending |
 
 The lines are read as the level-shifted SEN starts to rise, when the converter gates join them,
@@ -68,9 +68,9 @@ so V1, V0, Vref and the thresholds are the levels that the comparison takes.
 
 The sense path now decides on settled currents. The mirror lines are pre-biased, the sense nodes
 are clamped to a replica of the PC level until the mirror has settled, and the converter gates join
-the lines after the reference short. Vref lands within 1.4 mV of the midpoint in every threshold
-sample, and in sense-slice runs with no mismatch the untrimmed flips at tt sat 2 to 20 mV above the
-midpoint and the trimmed ones within 0.3 to 4 mV. Two problems stay open, both described in
+the lines after the reference short. Vref lands within 2.4 mV of the midpoint in every threshold
+sample read, and in the samples that finished the trimmed threshold sat 4.3 to 13.6 mV from the
+midpoint at tt and ff_hot (26.2 mV in one ss_cold sample). Two problems stay open, both described in
 `doc/design_notes.md`. Columns decide on each other's data near their flips, so some threshold
 samples stop where a column's decisions cross over by 8 to 11 mV, more than the search's 4 mV
 resolution, and the trim at ss and ss_cold gives unequal codes. The macro's operating point fails in
