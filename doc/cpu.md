@@ -38,3 +38,25 @@ The read-modify-write cycle wrote the next pattern by overpowering the latch whi
 the final sense latch the typical pattern run stopped with "timestep too small" at 3.22 us, 38 ns
 into the 33rd cycle, as that write began, so the pattern runs are back to separate write and read
 cycles (128).
+
+## The CI run
+
+The whole CI run of this design (`bash .ci/run` on a fresh clone, 8 cores) ran the read-modify-write
+pattern runs, whose typical run stopped at 3.22 us and whose trimmed runs stopped at their operating
+points or trim reads, so their times below are short. The minutes of each bench's runs come from the
+times of their run folders, one ngspice thread a run, so they stand for CPU-minutes.
+
+| bench | runs | CPU-minutes | longest run |
+|---|---|---|---|
+| `threshold` | 30 of 40 when counted | 204 (about 6.8 a sample) | 11.7 |
+| `patterns_tt` | 1 | 24.5, stopped at cycle 33 | 24.5 |
+| `patterns_trim` | 5 | 27.2, every run stopped early | 7.8 |
+| `margin` | 5 | 8.6 | 2.6 |
+
+The 128-cycle pattern runs cost about 33 CPU-seconds a cycle, about 70 CPU-minutes each. With the
+40 threshold samples (about 270 CPU-minutes), the typical pattern run, the history bench at two
+corners (about 30) and the short benches (about 110, the power-up bench at five corners the largest),
+a CI run whose trimmed pattern runs stop early needs about 500 CPU-minutes. That is about 65 to 75
+minutes on 8 cores and about 250 minutes on 2 cores, over the 120 minutes that CI may take there.
+A trimmed pattern run that converges adds about 70 CPU-minutes for each corner. The threshold
+samples are now the largest share, because each takes 15 to 23 slice reads.
