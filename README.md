@@ -66,15 +66,18 @@ marked pending stands in `signoff/pending` with its reason.
 The lines are read as the level-shifted SEN starts to rise, when the converter gates join them,
 so V1, V0, Vref and the thresholds are the levels that the comparison takes.
 
-The sense path now decides on settled currents. The mirror lines are pre-biased, the sense nodes
-are clamped to a replica of the PC level until the mirror has settled, and the converter gates join
-the lines after the reference short. Vref lands within 2.4 mV of the midpoint in every threshold
-sample read, and in the samples that finished the trimmed threshold sat 4.3 to 13.6 mV from the
-midpoint at tt and ff_hot (26.2 mV in one ss_cold sample). Two problems stay open, both described in
-`doc/design_notes.md`. Columns decide on each other's data near their flips, so some threshold
-samples stop where a column's decisions cross over by 8 to 11 mV, more than the search's 4 mV
-resolution, and the trim at ss and ss_cold gives unequal codes. The macro's operating point fails in
-some decks (the trimmed pattern runs), and the power-up bench stops at 828 ns.
+The sense path was reworked so that the decision integrates settled currents. The mirror lines
+are pre-biased, the sense nodes are clamped to a replica of the PC level until the mirror has
+settled, and the converter gates join the lines after the reference short. Vref lands within 2.4 mV
+of the midpoint in every threshold sample read, and in the samples that finished the trimmed
+threshold sat 4.3 to 13.6 mV from the midpoint at tt and ff_hot (26.2 mV in one ss_cold sample).
+Several problems stay open, each described in `doc/design_notes.md`:
+- The threshold still shifts by 11 to 17 mV with the data of the previous read.
+- Columns decide on each other's data near their flips, so some threshold samples stop where a
+  column's decisions cross over by 8 to 11 mV, more than the search's 4 mV resolution, and the trim
+  at ss and ss_cold gives unequal codes.
+- The macro's operating point fails in some decks (the trimmed pattern runs), and the power-up bench
+  stops at 828 ns.
 
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
