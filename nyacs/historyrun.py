@@ -1,7 +1,7 @@
 import os
 import sys
 
-from . import cycle, ngspice, threshold
+from . import ngspice, threshold
 from .cycle import Access
 from .thresholdrun import Slice
 
