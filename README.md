@@ -53,14 +53,14 @@ marked pending stands in `signoff/pending` with its reason.
 | threshold error before trim | printed | 4.0 to 23.7 mV | same samples | stretch |
 | Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | every sample read (29 of 40 when counted) | pending while samples stop |
 | threshold shift with the read's history (own row) | at most 2 mV | 10.9 mV (tt), 17.1 mV (ss_cold), single runs | tt, ss_cold | pending |
-| read access, WL rise to Q | at most 30 ns | 23.19 to 23.58 ns | five corners, single runs | met |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 166.3 uA, single run | tt | met |
-| decoder lines at the wrong level (own row) | 0 | 0 in the first landing's CI run; decoder unchanged but for wire estimates in the level shifters | five corners | met before |
+| read access, WL rise to Q | at most 30 ns | 23.19 to 23.58 ns | five corners | met |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 166.3 uA | tt | met |
+| decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
 | data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | samples that finish | pending |
 | RBL spread over forced reads (own row) | at most 5 mV | at most 1.52 mV | samples that finish | pending |
-| power-up and VDDL loss (own rows) | 0.3 V, 0 bits | stops with "timestep too small" at 828 ns | tt (single run) | pending |
-| ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 (first landing's CI run, model unchanged) | tt | met |
-| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V (same run) | tt | met |
+| power-up and VDDL loss (own rows) | 0.3 V, 0 bits | 0.15 to 0.21 V, and 4 to 8 bits wrong after VDDL returns; the tt run stops at 828 ns | four corners, tt stops | pending |
+| ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 | tt | met |
+| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.798 V | tt | met |
 | model against transistors | at most 8 mV | | no model yet | pending |
 
 The lines are read as the level-shifted SEN starts to rise, when the converter gates join them,
@@ -77,7 +77,7 @@ Several problems stay open, each described in `doc/design_notes.md`:
   column's decisions cross over by 8 to 11 mV, more than the search's 4 mV resolution, and the trim
   at ss and ss_cold gives unequal codes.
 - The macro's operating point fails in some decks (the trimmed pattern runs), and the power-up bench
-  stops at 828 ns.
+  stops at 828 ns at tt and reads 4 to 8 bits wrong after VDDL returns at the other corners.
 
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
