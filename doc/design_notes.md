@@ -103,11 +103,14 @@ monotonic, which is right for a swapped polarity but too strict for a crossing t
 flip. It now takes a crossing no wider than 2 mV at its middle, and the bench prints how many
 columns it took so (`crossed_columns`). A wider crossing and a swapped polarity still fail.
 
-## Wrong bits after VDDL returns
-The power-up bench read 8 wrong bits after VDDL returned at ff_hot and fs_hot, and stopped with
-"timestep too small" at tt, ss_cold and sf_cold. With the pre-biased sense path and the pins driven
-through a resistance, the bench runs through at tt with 0 of 24 bits wrong. The other corners are
-shown by the CI run.
+## Wrong bits after VDDL returns (open)
+The power-up bench of the first landing read 8 wrong bits after VDDL returned at ff_hot and fs_hot,
+and stopped with "timestep too small" at tt, ss_cold and sf_cold. In the CI run of the final design
+it runs through at ff_hot, fs_hot, sf_cold and ss_cold, with WL and PL at most 0.21 V while VDDL is
+absent, but the first reads after VDDL returns give 4 (ff_hot, fs_hot) and 8 (sf_cold, ss_cold)
+wrong bits, and the run at tt stops at 828 ns. An earlier single run at tt, before the last sense
+path changes, read all 24 bits right. The cause is not found yet, and no waveform of these runs was
+read.
 
 ## The copy lagged the converter at SEN
 The copy's inner node X (between its mirror unit and cascode) floated while SEN was low. It started
