@@ -45,7 +45,7 @@ marked pending stands in `signoff/pending` with its reason.
 
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
-| four patterns, bits wrong | 0 | 0 of 512 with an earlier sense latch (80-cycle run). With the final latch, the CI run's read-modify-write sequence stopped after 136 bits, so the runs are back to 128 cycles; the inverse pattern alone (32 cycles, single run) read 0 of 128 wrong, and the whole run is the CI's | tt | met before |
+| four patterns, bits wrong | 0 | 0 of 512 with an earlier sense latch (80-cycle run). With the final latch, the CI run's read-modify-write sequence stopped after 136 bits, so the runs are back to 128 cycles; the inverse pattern (32 cycles) and the ones and zeros (64 cycles), each a single run from a stated start, read 0 of 384 wrong, and the whole run is the CI's | tt | met before |
 | four patterns with trimmed codes, bits wrong | 0 | no figure: the operating point fails | ff_hot, sf_cold, and a trim read at tt | pending |
 | V1 - Vref, worst cell | at least 120 mV | 392 to 410 mV | five corners | met |
 | Vref - V0, worst cell | at least 120 mV | 392 to 413 mV | five corners | met |
