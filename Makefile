@@ -34,8 +34,9 @@ signoff: build
 
 test: pytest signoff
 
+# Two bytes written and read back at tt, a few CPU-minutes.
 demo: build
-	$(SIGNOFF) sim signoff/nyacs.toml patterns_tt --corner tt
+	$(PYTHON) -m nyacs.demo
 
 plots: build
 	$(PYTHON) scripts/fe_loop_plot.py
