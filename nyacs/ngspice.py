@@ -20,9 +20,11 @@ def run(lines, folder, name, expect=()):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
+    # A stall comes first, as the measures that it leaves without data fail after it.
+    stalls = [line.strip() for line in text.splitlines() if "Timestep too small" in line]
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line) or "failed!" in line]
-    if done.returncode != 0 or errors:
-        shown = "; ".join(errors[:3]) or f"exit {done.returncode}"
+    if done.returncode != 0 or errors or stalls:
+        shown = "; ".join((stalls + errors)[:3]) or f"exit {done.returncode}"
         raise SimulationError(f"{deck}: {shown}")
     figures = {}
     for line in text.splitlines():
