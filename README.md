@@ -145,7 +145,7 @@ While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
-| `make demo` | compiles the ferroelectric model and runs the four patterns at the typical corner (about 70 CPU-minutes) |
+| `make demo` | compiles the ferroelectric model, writes two bytes and reads them back at the typical corner, and prints them (about 3.5 CPU-minutes) |
 | `make test` | compiles, runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 | `make benches` | writes the generated benches in `benches/` again |
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |

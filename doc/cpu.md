@@ -11,7 +11,9 @@ with its operating point took 2,624 CPU-seconds. `.option acct` on the access be
 and 54% of the accepted timepoints within 1 ns after one of the pin edges, so the cost follows the
 device count and the number of edges in a cycle. The macro holds about 1,580 PSP devices (1,420
 outside the array) and 160 ferroelectric capacitors. A sense-slice read (38 ns) costs 10 to 20
-CPU-seconds, and a threshold sample takes 15 to 23 reads.
+CPU-seconds, and a threshold sample takes 15 to 23 reads. With `rusage all` one threshold read at tt
+took 19.5 s: 5.5 s to parse and expand the netlist (6,401 equations), 3.3 s for the operating point
+(198 iterations) and 12.5 s for the transient (222 timepoints, 832 iterations).
 
 ## Levers measured
 
@@ -30,6 +32,8 @@ stayed within their resolution.
 | read one pattern and write the next in one cycle | pattern runs | 128 cycles | 80 cycles | 0 of 512 bits wrong at tt with the first sense latch; withdrawn, see below |
 | trim reads stop once Q holds | patterns_trim | 99 ns a trim read | 42 ns | Q sampled 9 ns after LEN |
 | threshold search from near the flip | threshold, known cases at 4 mV | 25 reads | 13 reads | same flips (tests) |
+| step limit 2 ns in place of 0.3 ns | access, tt | 140 CPU-s, 1,425 timepoints | 109 CPU-s, 842 timepoints | t_access_ns 23.26 to 23.30; at sf_cold the access bench stopped with "timestep too small" at 21.8 ns (2 ns limit) and at 32.8 ns (1 ns limit), so not kept |
+| three threshold reads in one ngspice process, VOVR altered between runs | threshold read, tt | 14.7 CPU-s a read | 11.6 CPU-s a read | same waveform in the first run; saves the netlist parsing, not built yet |
 
 The KLU-only lever was not applied to the sense slice, where it took more operating-point
 iterations and other timepoints.
@@ -60,3 +64,14 @@ a CI run whose trimmed pattern runs stop early needs about 500 CPU-minutes. That
 minutes on 8 cores and about 250 minutes on 2 cores, over the 120 minutes that CI may take there.
 A trimmed pattern run that converges adds about 70 CPU-minutes for each corner. The threshold
 samples are now the largest share, because each takes 15 to 23 slice reads.
+
+## A CI run of the hold-delay branch
+
+The branch `sense-hold-delay` (hold latches loaded 3 ns after LEN, modify cycles, pattern runs in
+two parts of 48 cycles retried on half the step after a stall, and a run on Sparse where KLU's
+operating point fails) was run as a whole CI on a clean clone on 8 cores and stopped after 52
+minutes. By then four of the six pattern runs had stalled in their first part and restarted it on a
+0.15 ns step, at about 63 CPU-seconds a cycle on the loaded machine against about 45 on 0.3 ns, and
+only 18 of the 40 threshold samples had started, on the two cores that the pattern runs left. With
+all five trimmed pattern runs running to their end, and their retries, that run was heading for
+about 900 CPU-minutes and about 140 minutes on 8 cores, so the branch is not in this design.

@@ -104,13 +104,46 @@ flip. It now takes a crossing no wider than 2 mV at its middle, and the bench pr
 columns it took so (`crossed_columns`). A wider crossing and a swapped polarity still fail.
 
 ## Wrong bits after VDDL returns (open)
-The power-up bench of the first landing read 8 wrong bits after VDDL returned at ff_hot and fs_hot,
-and stopped with "timestep too small" at tt, ss_cold and sf_cold. In the CI run of the final design
-it runs through at ff_hot, fs_hot, sf_cold and ss_cold, with WL and PL at most 0.21 V while VDDL is
-absent, but the first reads after VDDL returns give 4 (ff_hot, fs_hot) and 8 (sf_cold, ss_cold)
-wrong bits, and the run at tt stops at 828 ns. An earlier single run at tt, before the last sense
-path changes, read all 24 bits right. The cause is not found yet, and no waveform of these runs was
-read.
+The power-up bench reads row 1, then row 0, from 16 ns after VDDL is back. In the CI run of this
+design WL and PL stay at or below 0.21 V while VDDL is absent at four corners, the reads after VDDL
+returns give 4 (ff_hot, fs_hot) and 8 (sf_cold, ss_cold) wrong bits, and the run at tt stops at
+828 ns. The same bench on the hold-delay variant (branch `sense-hold-delay`, whose vddl_ok and level
+shifters are the ones here) read 8 wrong bits at ss_cold and 4 at ff_hot, sf_cold and fs_hot, ran
+through at tt with every bit right, and its saved waveforms at ss_cold show why. OK, the
+output of vddl_ok, is 0.52 V at 790 ns, 1.0 V at 800 ns and 2.0 V at 830 ns, so the first read runs
+while every level shifter is half enabled. In that read RBL reaches 1.84 V and BL0 1.37 V for a
+stored 0, against 1.2 V for a single 1, so two rows are selected at once, and the sense nodes sit at
+0.3 V in place of 0.7 V during the clamp. The writeback then leaves wrong data in both rows, and the
+read of row 0 that follows is wrong too. On a bench of its own, OK crosses half of VDDA 60 to 83 ns
+after VDDL starts to return, because its weak pull-up (0.3 um / 2 um) charges the 540 fF of level
+shifter gates. One attempt:
+- The weak stage drove an internal node, two inverters drove OK, and a 30 fF MIM capacitor from its
+  sense node to VDDA held that stage off during a VDDA ramp. OK then rose within 11 ns of VDDL and
+  stayed at or below 0.025 V during 10 ns and 20 ns VDDA ramps at the five corners, but it chattered
+  for about 2 ns at both trip points on the block bench's slow VDDL ramp, and the current with VDDL
+  absent rose from 0.07 uA to 1.08 uA. Not kept.
+The next attempt needs hysteresis that holds through the buffer, so that OK switches once.
+
+## The threshold follows the last read (open)
+The threshold after a read decided as 0 sat 10.9 mV (tt) and 17.1 mV (ss_cold) below the threshold
+after a read decided as 1 (history bench). A threshold search with every cell of the read row at 1,
+against one with every cell at 0, moved the flip by 3.8 mV at tt, so the written-back cell carried
+only part of it. The saved waveforms of a read after a read of each kind showed the sense nodes, the
+clamp level and the bias lines within 6 mV of each other before CLAMP let go, and the hold latch in
+opposite states. Its input switches closed at LEN, so the side that the last Q had left high could
+charge the drain of its input device, whose gate is a sense node, while the latch was still
+deciding. An experiment confirmed it: with an ideal source closing those switches 3 ns after LEN,
+the shift fell to 0.17 mV at tt, and with the same kind of source closing them at LEN it stayed at
+12.9 mV. On the branch `sense-hold-delay` the switches close at LENH, which a new leaf
+(hold_delay) raises about 3 ns after LEN and drops within 0.6 ns of it. There, in single runs of
+the history bench, a read after a read decided as 0 moved the threshold by 1.21 mV (tt) and
+0.06 mV (ss_cold). Q follows about 3 ns later, and the access bench gave 25.6 to 27.1 ns at the five
+corners (single signoff sim runs, schematic), against 30 ns. The margins stayed at 392 to 413 mV.
+In a signoff sim run of the threshold bench on that branch, the 34 samples that finished before
+it was stopped (tt, ss_cold, ff_hot and sf_cold, and two at fs_hot) took no crossing and gave
+trimmed errors of 4.4 to 25.00 mV, the largest at ss_cold, and Vref within -1.36 to 2.38 mV of the
+midpoint. The delay is not in this design, because the pattern runs on that branch stall far more
+often (see below).
 
 ## The copy lagged the converter at SEN
 The copy's inner node X (between its mirror unit and cascode) floated while SEN was low. It started
@@ -185,22 +218,77 @@ are recorded:
 - Decoupling capacitors on PC (0.5 pF) and TG (0.3 pF) gave every column the same code, but the
   reference stack and the trim line then settled too slowly, every code went to 0, and the trimmed
   error at tt rose to 17 to 21 mV. Withdrawn.
-The remaining coupling is during the integration, where a column with a clear signal moves its sense
-node by hundreds of millivolts and its copy's cascode carries that into PC and PG while a column near
-its flip is still integrating. The threshold samples at ss_cold can stop on such a crossing.
+We took the remaining coupling to be during the integration, where a column with a clear signal
+moves its sense node by hundreds of millivolts and its copy's cascode carries that into PC and PG.
+With the hold latches joined at LENH (branch `sense-hold-delay`), single runs of the threshold bench
+without mismatch gave every column one code at each corner (8 at tt, ff_hot and sf_cold, 9 at
+fs_hot, 15 at ss) and took no crossing, and no sample with mismatch crossed either (see above).
+Every slice read starts from an operating point in which each hold latch sits in one of its two
+states, so the kick of the hold latch is the likely carrier of the crossings too.
+
+## The latch favours a 1 as LEN rises (open)
+On the branch `sense-hold-delay`, in a trim read at tt with code 1000, SENP sat 16 mV above DATA at 31.3 ns, which favours a 0. As LEN
+rose both nodes rose, DATA by 0.114 V and SENP by 0.089 V within 0.1 ns, DATA passed SENP, and the
+latch decided 1. The ratio of the two rises was 0.62 at ff_hot and about 0.8 at tt and ss, so SENP
+carries about a quarter more load than DATA while the latch fires, and a common-mode step of 0.3 V
+at LEN becomes tens of millivolts between the nodes. The trim takes it up at tt (code 1000), but at
+the ss process the trim read keeps every bit (code 1111) and the threshold at ss_cold stays 17.3 mV
+(untrimmed) and 14.2 mV (trimmed) below the midpoint, in single runs without mismatch. In this design the
+hold latches' kick, from the state that the operating point gave them, had hidden
+most of this. Three attempts, in trim reads only:
+- A MIM capacitor on DATA. 3 fF turned the ratio to 1.13 at tt, too much, and 6 fF further.
+- XLDN widened from 1.3 um to 4 um. The ratio was 0.98 at tt, but 0.93 at ss with 3 um and 0.76 at
+  ff_hot with 4 um, so a junction load does not track the missing load over the corners.
+- A dummy of the loads that SENP carries behind its on switches: an always-on 1 um switch into the
+  drain of an idle 2 um x 2 um unit, and a 0.32 um switch into an idle trim sink, on DATA. The ratio
+  went to 1.35 at tt, 1.30 at ss and 1.02 at ff_hot, so the latch then favoured a 0 at tt and ss.
+None is kept. In every variant the ratio at ff_hot sat about 0.3 below the one at tt, so the load
+is not the whole cause: the two nodes also differ in what they carry while they move at LEN.
 
 ## The macro's operating point fails at some corners (open)
-In the CI run of the final design the operating point failed ("Transient op failed, timestep too
-small") in the trimmed pattern deck at ff_hot and sf_cold, in a trim read at tt, and in a
-read-modify-write deck at ff_hot, while other macro decks at the same corners converged (the margin
-bench at all five, the typical pattern run at tt). Which part of the final sense path makes the
-operating point fragile is not found yet. The rows that these runs feed stay pending.
+In the CI run of this design the operating point failed ("Transient op failed, timestep too small")
+in the trimmed pattern deck at ff_hot and sf_cold, in a trim read at tt, and in a read-modify-write
+deck at ff_hot, while other macro decks at the same corners converged. On the hold-delay branch a
+trim read at ff_hot failed the same way. That deck found its operating point on Sparse in place of
+KLU, and with rshunt at 1e10 in place of 1e12. gmin and source stepping with 30 or 100 steps, a gmin
+of 1e-11 and plain Newton first all failed on KLU. KLU's factorisation takes part in the failure,
+and as a stronger shunt also helps, a weakly held node may take part too. The shunt is not changed,
+because 100 times the leakage on every node would move the benches' figures. A run once more on
+Sparse where KLU's operating point fails is built on the branch, not here.
 
 ## A write against a held latch stopped the run
 The pattern runs first read one pattern and wrote the next in the same cycle, with WE overpowering
 the latch while LEN held it. In the CI run of the final design the typical pattern run stopped with
 "timestep too small" 38 ns into its 33rd cycle, as that write began, after reading 136 bits. The
 pattern runs are back to separate write and read cycles, in which WE forces the latch before LEN.
+On the branch `sense-hold-delay` a modify cycle lets go of the latch before the write: LEN falls at
+37 ns, after the hold latch has loaded the read data, WE forces the new byte from 37.5 ns, LEN rises
+again at 39 ns while WE still holds, and WB drives the new byte from 41 ns. A deck of two writes,
+two modify cycles that invert both rows, and two reads read 0 of 32 bits wrong at each corner. The
+four patterns ran there as two runs of 48 cycles.
+
+## The reference cells stated at the start of a run (open)
+On the hold-delay branch, the history bench compares the threshold of a read after a read with the threshold of the first
+read of a run, whose bias lines start at 0 V or at VDDA. The first read sat 8.3 mV (tt) and 5.7 mV
+(ss_cold) above. Its Vref, read on RBL as the converter gates join the lines, was 0.9303 to
+0.9308 V at tt in every first read, and 0.9198 V (after a read of ones) or 0.9217 V (after a read of
+zeros) in every second read. The reference cells start a run at the stated polarization (p0 = +1 or
+-1, full remanence), and after one writeback they hold less, so a first read's Vref stands about
+10 mV higher. The shift of the cold starts is therefore carried by the cells' stated state, not by
+the bias lines. Every bench that reads stated cells (margin, threshold, the trim reads) sees this
+Vref. Stating the cells at the polarization that a write leaves, at each corner, is the next step.
+
+## The pattern runs stall far more often with the hold delay (open)
+In the CI run of the branch `sense-hold-delay` (a clean clone, 8 cores), the first 48-cycle part of
+four of the six pattern runs stopped with "timestep too small" at a step limit of 0.3 ns: at
+fs_hot in a write cycle (cycle 8, 38.2 ns, as WE and WB switch), and at tt, sf_cold and ss_cold in
+modify cycles (cycles 21, 27 and 29, 31.8 to 33.2 ns, as the latches fire). The same part at tt ran
+through its first 22 cycles on a 0.15 ns limit, and so did the stalled trim read at fs_hot. In the
+CI runs of this design, three 128-cycle pattern runs never stalled. Each stall costs the cycles run
+before it and a run at 1.5 times the CPU time, so that CI run was heading for about 140 minutes on
+8 cores, against the 120 that CI may take, and was stopped. Which element raises the stall rate
+(the hold delay, present in every cycle, or the modify cycle) is not found yet, and no waveform of
+a stall was read.
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
