@@ -65,6 +65,13 @@ minutes on 8 cores and about 250 minutes on 2 cores, over the 120 minutes that C
 A trimmed pattern run that converges adds about 70 CPU-minutes for each corner. The threshold
 samples are now the largest share, because each takes 15 to 23 slice reads.
 
+## The CI run of this design
+
+A whole CI run of this design (`bash .ci/run` on a clean clone, 8 cores, empty HOME) passed in
+5,309 s (88.5 minutes) with 37,431 CPU-seconds of user time (624 CPU-minutes). Its trimmed
+pattern runs at ff_hot, sf_cold and tt stopped early, as before, and the run at ss_cold was the
+last to end. That is about 312 minutes on 2 cores, over the 120 that CI may take there.
+
 ## A CI run of the hold-delay branch
 
 The branch `sense-hold-delay` (hold latches loaded 3 ns after LEN, modify cycles, pattern runs in
