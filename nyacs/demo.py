@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,7 +19,7 @@ def byte_from_levels(levels, vddl):
         raise ValueError(f"a byte takes eight Q levels, got {len(levels)}")
     byte = 0
     for column, level in enumerate(levels):
-        if not level == level or abs(level) == float("inf"):  # nan or inf
+        if not math.isfinite(level):
             raise ValueError(f"Q{column} is {level}")
         if abs(level) <= RAIL_FRACTION * vddl:
             continue
@@ -50,9 +51,8 @@ def setup(folder, root):
 
 
 def main():
-    root = Path(__file__).resolve().parents[1]
-    folder = root / "build/demo"
-    setup(folder, root)
+    folder = deck.ROOT / "build/demo"
+    setup(folder, deck.ROOT)
     accesses = [Access("write", row, byte) for row, byte in WRITES] + [Access("read", row, byte) for row, byte in WRITES]
     waves = cycle.stimulus(accesses)
     lines = deck.command_header("NYACS demo: two bytes written and read back at tt")
