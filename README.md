@@ -73,16 +73,18 @@ of the midpoint in every threshold sample read, and in the samples that finished
 threshold sat 4.3 to 13.6 mV from the midpoint at tt and ff_hot (26.2 mV in one ss_cold sample).
 Several problems stay open, each described in `doc/design_notes.md`:
 - The threshold still shifts by 11 to 17 mV with the data of the previous read, because the hold
-  latch, joined at LEN, kicks a sense node from its last state. Loading it about 3 ns later takes
-  the shift to 1.2 mV at tt and removes the crossings below, but with that change the pattern runs
-  stall far more often, so it is kept on the branch `sense-hold-delay` until the stalls are found.
+  latch, joined at LEN, kicks a sense node from its last state. Loading it about 3 ns later took
+  the shift to 1.2 mV at tt (single history bench run on the branch `sense-hold-delay`, schematic)
+  and removed the crossings below (one threshold run there, schematic), but with that change the
+  pattern runs stall far more often, so it stays on that branch until the stalls are found.
 - Columns decide on each other's data near their flips, so some threshold samples stop where a
   column's decisions cross over by 8 to 11 mV, more than the search's 4 mV resolution, and the trim
   at ss and ss_cold gives unequal codes.
 - The macro's operating point fails in some decks (the trimmed pattern runs), where Sparse finds it
   and KLU does not, and the power-up bench stops at 828 ns at tt and reads 4 to 8 bits wrong after
-  VDDL returns at the other corners, because OK from vddl_ok takes 60 to 83 ns to rise and the
-  first read runs with the level shifters half enabled.
+  VDDL returns at the other corners (CI run, schematic), because OK from vddl_ok takes 60 to 83 ns
+  to rise (single runs of vddl_ok alone at five corners, schematic) and the first read runs with the
+  level shifters half enabled (waveforms of the power-up bench at ss_cold on the branch).
 
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
