@@ -73,10 +73,13 @@ of the midpoint in every threshold sample read, and in the samples that finished
 threshold sat 4.3 to 13.6 mV from the midpoint at tt and ff_hot (26.2 mV in one ss_cold sample).
 Several problems stay open, each described in `doc/design_notes.md`:
 - The threshold still shifts by 11 to 17 mV with the data of the previous read, because the hold
-  latch, joined at LEN, kicks a sense node from its last state. Loading it about 3 ns later took
-  the shift to 1.2 mV at tt (single history bench run on the branch `sense-hold-delay`, schematic)
-  and removed the crossings below (one threshold run there, schematic), but with that change the
-  pattern runs stall far more often, so it stays on that branch until the stalls are found.
+  latch, joined at LEN, kicks a sense node from its last state. On the branch `sense-hold-delay` the
+  hold latch loads about 3 ns later and the command benches use Gear integration. There the shift
+  after a read of the opposite data is 0.06 mV (tt) and 0.16 mV (ss_cold), and the threshold bench
+  meets the trimmed-threshold, forcing and Vref rows in all 40 samples, 4.18 to 24.57 mV after trim
+  (CI run of the branch, schematic). Cold starts of the bias lines still miss the history row there
+  (2.11 mV at tt, 20.06 mV at ss_cold). The branch's CI run took 125.4 minutes on 8 cores, over
+  the 120 minutes that CI may take, so it is not in this design.
 - Columns decide on each other's data near their flips, so some threshold samples stop where a
   column's decisions cross over by 8 to 11 mV, more than the search's 4 mV resolution, and the trim
   at ss and ss_cold gives unequal codes.

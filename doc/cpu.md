@@ -34,6 +34,9 @@ stayed within their resolution.
 | threshold search from near the flip | threshold, known cases at 4 mV | 25 reads | 13 reads | same flips (tests) |
 | step limit 2 ns in place of 0.3 ns | access, tt | 140 CPU-s, 1,425 timepoints | 109 CPU-s, 842 timepoints | t_access_ns 23.26 to 23.30; at sf_cold the access bench stopped with "timestep too small" at 21.8 ns (2 ns limit) and at 32.8 ns (1 ns limit), so not kept |
 | three threshold reads in one ngspice process, VOVR altered between runs | threshold read, tt | 14.7 CPU-s a read | 11.6 CPU-s a read | same waveform in the first run; saves the netlist parsing, not built yet |
+| second-order Gear with a 2 ns step limit, in place of the damped trapezoidal rule on 0.3 ns | access, tt and sf_cold, design before the hold delay, six runs at a time | 108.8 and 158.4 CPU-s | 109.9 and 163.5 CPU-s | t_access_ns within 0.09 ns; with the hold delay the access bench stopped at ss_cold with Gear, so the plain decks keep the trapezoidal rule |
+| the same | threshold read, tt, three runs each way | median 13.37 CPU-s | 14.59 CPU-s (ratio 1.09) | line levels within 1.7 mV of a run on a 100 times tighter tolerance, against up to 14 mV; kept for the command benches on the branch `sense-hold-delay` |
+| vntol 10 uV in place of 1 uV, with Gear | threshold read, tt, three runs each way | | ratio 0.985 | the same decisions in the 62 of 63 reads that ran through; stalls went on, so not kept |
 
 The KLU-only lever was not applied to the sense slice, where it took more operating-point
 iterations and other timepoints.
@@ -82,3 +85,16 @@ minutes. By then four of the six pattern runs had stalled in their first part an
 only 18 of the 40 threshold samples had started, on the two cores that the pattern runs left. With
 all five trimmed pattern runs running to their end, and their retries, that run was heading for
 about 900 CPU-minutes and about 140 minutes on 8 cores, so the branch is not in this design.
+
+## A CI run of the hold delay with Gear
+
+A whole CI run of the branch `sense-hold-delay` at its commit 124ee1a (hold delay, Gear in the
+command benches; `bash .ci/run` on a clean clone, 8 cores, empty HOME) ended with exit 0 and both
+configurations SIGNOFF OPEN, after 7,526 s (125.4 minutes), with 51,782 CPU-seconds of user time
+(863 CPU-minutes). That is over the 120 minutes that CI may take, so that design is not landed. The
+five trimmed pattern benches and the typical one held six of signoff's eight job slots for most of
+the run, each with two ngspice runs side by side, so the threshold samples ran two at a time for the
+first hour, and the history bench started only after 103 minutes and set the end. Five pattern runs
+stalled and ran again with the trapezoidal rule (about 35 CPU-minutes each): both at ff_hot, whose
+reruns ran through, and both at sf_cold and one at ss_cold, whose reruns stalled too. On 2 cores the
+run would take over seven hours.

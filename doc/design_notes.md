@@ -134,16 +134,26 @@ opposite states. Its input switches closed at LEN, so the side that the last Q h
 charge the drain of its input device, whose gate is a sense node, while the latch was still
 deciding. An experiment confirmed it: with an ideal source closing those switches 3 ns after LEN,
 the shift fell to 0.17 mV at tt, and with the same kind of source closing them at LEN it stayed at
-12.9 mV. On the branch `sense-hold-delay` the switches close at LENH, which a new leaf
-(hold_delay) raises about 3 ns after LEN and drops within 0.6 ns of it. There, in single runs of
-the history bench, a read after a read decided as 0 moved the threshold by 1.21 mV (tt) and
-0.06 mV (ss_cold). Q follows about 3 ns later, and the access bench gave 25.6 to 27.1 ns at the five
-corners (single signoff sim runs, schematic), against 30 ns. The margins stayed at 392 to 413 mV.
-In a signoff sim run of the threshold bench on that branch, the 34 samples that finished before
-it was stopped (tt, ss_cold, ff_hot and sf_cold, and two at fs_hot) took no crossing and gave
-trimmed errors of 4.4 to 25.00 mV, the largest at ss_cold, and Vref within -1.36 to 2.38 mV of the
-midpoint. The delay is not in this design, because the pattern runs on that branch stall far more
-often (see below).
+12.9 mV. On the branch `sense-hold-delay` the switches close at LENH, which a new leaf (hold_delay)
+raises about 3 ns after LEN and drops within 0.6 ns of it. There, in single runs of the history
+bench, a read after a read decided as 0 moved the threshold by 1.21 mV (tt) and 0.06 mV (ss_cold). Q
+follows about 3 ns later, and the access bench gave 25.6 to 27.1 ns at the five corners (single
+signoff sim runs, schematic), against 30 ns. The margins stayed at 392 to 413 mV. In a signoff sim
+run of the threshold bench on that branch, the 34 samples that finished before it was stopped (tt,
+ss_cold, ff_hot and sf_cold, and two at fs_hot) took no crossing and gave trimmed errors of 4.4 to
+25.00 mV, the largest at ss_cold, and Vref within -1.36 to 2.38 mV of the midpoint. The delay is not
+in this design, because the pattern runs on that branch stall far more often (see below). Later, on
+the same branch with Gear integration and with the history bench's previous read on another row (see
+"A row read again sits about 10 mV lower"), single signoff sim runs of the history bench gave 0.06
+mV (tt) and 0.16 mV (ss_cold) after a read decided as 0, but the cold starts still miss the row (see
+"Cold starts of the bias lines").
+
+## Cold starts of the bias lines (open)
+The history bench starts two runs with PG, PC and TG at 0 V and at VDDA. In the CI run of the branch
+`sense-hold-delay` the first read's threshold sat 1.09 mV (0 V) and 2.11 mV (VDDA) below the one
+after a read at tt, and 3.43 mV and 20.06 mV below at ss_cold, against 2 mV. The pre-bias holds the
+lines between reads, but from these starts it does not bring them to their levels within the 20 ns
+before SEN, the slowest at ss_cold. No attempt is recorded yet.
 
 ## The copy lagged the converter at SEN
 The copy's inner node X (between its mirror unit and cascode) floated while SEN was low. It started
@@ -227,23 +237,32 @@ Every slice read starts from an operating point in which each hold latch sits in
 states, so the kick of the hold latch is the likely carrier of the crossings too.
 
 ## The latch favours a 1 as LEN rises (open)
-On the branch `sense-hold-delay`, in a trim read at tt with code 1000, SENP sat 16 mV above DATA at 31.3 ns, which favours a 0. As LEN
-rose both nodes rose, DATA by 0.114 V and SENP by 0.089 V within 0.1 ns, DATA passed SENP, and the
-latch decided 1. The ratio of the two rises was 0.62 at ff_hot and about 0.8 at tt and ss, so SENP
-carries about a quarter more load than DATA while the latch fires, and a common-mode step of 0.3 V
-at LEN becomes tens of millivolts between the nodes. The trim takes it up at tt (code 1000), but at
-the ss process the trim read keeps every bit (code 1111) and the threshold at ss_cold stays 17.3 mV
-(untrimmed) and 14.2 mV (trimmed) below the midpoint, in single runs without mismatch. In this design the
-hold latches' kick, from the state that the operating point gave them, had hidden
-most of this. Three attempts, in trim reads only:
+On the branch `sense-hold-delay`, in a trim read at tt with code 1000, SENP sat 16 mV above DATA at
+31.3 ns, which favours a 0. As LEN rose both nodes rose, DATA by 0.114 V and SENP by 0.089 V within
+0.1 ns, DATA passed SENP, and the latch decided 1. The ratio of the two rises was 0.62 at ff_hot and
+about 0.8 at tt and ss, so SENP carries about a quarter more load than DATA while the latch fires,
+and a common-mode step of 0.3 V at LEN becomes tens of millivolts between the nodes. The trim takes
+it up at tt (code 1000), but at the ss process the trim read keeps every bit (code 1111) and the
+threshold at ss_cold stays 17.3 mV (untrimmed) and 14.2 mV (trimmed) below the midpoint, in single
+runs without mismatch. In this design the hold latches' kick, from the state that the operating
+point gave them, had hidden most of this. Three attempts, in trim reads only:
 - A MIM capacitor on DATA. 3 fF turned the ratio to 1.13 at tt, too much, and 6 fF further.
 - XLDN widened from 1.3 um to 4 um. The ratio was 0.98 at tt, but 0.93 at ss with 3 um and 0.76 at
   ff_hot with 4 um, so a junction load does not track the missing load over the corners.
 - A dummy of the loads that SENP carries behind its on switches: an always-on 1 um switch into the
   drain of an idle 2 um x 2 um unit, and a 0.32 um switch into an idle trim sink, on DATA. The ratio
   went to 1.35 at tt, 1.30 at ss and 1.02 at ff_hot, so the latch then favoured a 0 at tt and ss.
-None is kept. In every variant the ratio at ff_hot sat about 0.3 below the one at tt, so the load
-is not the whole cause: the two nodes also differ in what they carry while they move at LEN.
+None is kept. In every variant the ratio at ff_hot sat about 0.3 below the one at tt, so the load is
+not the whole cause: the two nodes also differ in what they carry while they move at LEN. A fourth
+attempt slowed the fall of LENB, which turns on the PMOS tail, so that the NMOS pair could decide
+before the common-mode step: with the inverter's NMOS at 2 um and 4 um long in place of 0.45 um, the
+untrimmed threshold at ss_cold without mismatch moved from -15.17 mV to -15.13 and -13.33 mV. Not
+kept. Threshold searches on the ss process at 25 C and 3.3 V without mismatch put the threshold
+11.98 mV below the midpoint at code 1000 and 2.00 mV above it at code 1111, so an LSB is about 2 mV
+there, half of its size at tt, and the trim has only 14 mV of range above code 1000. The trim search
+gives 1111 on that process, and with mismatch the trimmed threshold at ss_cold reached, on the
+branch, 24.57 mV in one of eight samples (single signoff sim run of the threshold bench, schematic),
+just inside 25 mV.
 
 ## The macro's operating point fails at some corners (open)
 In the CI run of this design the operating point failed ("Transient op failed, timestep too small")
@@ -267,28 +286,61 @@ again at 39 ns while WE still holds, and WB drives the new byte from 41 ns. A de
 two modify cycles that invert both rows, and two reads read 0 of 32 bits wrong at each corner. The
 four patterns ran there as two runs of 48 cycles.
 
-## The reference cells stated at the start of a run (open)
-On the hold-delay branch, the history bench compares the threshold of a read after a read with the threshold of the first
-read of a run, whose bias lines start at 0 V or at VDDA. The first read sat 8.3 mV (tt) and 5.7 mV
-(ss_cold) above. Its Vref, read on RBL as the converter gates join the lines, was 0.9303 to
-0.9308 V at tt in every first read, and 0.9198 V (after a read of ones) or 0.9217 V (after a read of
-zeros) in every second read. The reference cells start a run at the stated polarization (p0 = +1 or
--1, full remanence), and after one writeback they hold less, so a first read's Vref stands about
-10 mV higher. The shift of the cold starts is therefore carried by the cells' stated state, not by
-the bias lines. Every bench that reads stated cells (margin, threshold, the trim reads) sees this
-Vref. Stating the cells at the polarization that a write leaves, at each corner, is the next step.
+## A row read again sits about 10 mV lower
+In the history bench the first read of a run sat 8.3 mV (tt) and 5.7 mV (ss_cold) above a read
+that followed a read of the same row, and its Vref stood about 10 mV higher. The saved cell nodes of
+three reads of row 0 at tt show why. When the wordline falls at the end of a cycle, the access
+device's overlap couples each storage node of the row to -0.069 V (stored 1) and -0.071 V (stored
+0), with the plate line at 0 V. That 70 mV across the cells moves their polarization from -1 to
+-0.983 and from +1 to +1.017, and the next read of the row, within the time that the storage nodes
+take to leak back to ground, sees less charge from every cell. RBL and RBLB at 19.9 ns fell by 11.6
+and 7.9 mV (9.75 mV on their mean), and the two data cells of the same row by 9.7 and 9.8 mV (9.75
+mV on their mean), so Vref moves with the midpoint of the row and a read's margin does not change.
+A threshold read forces the data lines from VOVR, so there the reference cells' shift shows as a
+shift of the threshold. On the branch `sense-hold-delay` the history bench therefore puts its
+previous read on row 1 and reads row 0, so that the row read is in the same state in every history:
+untouched, as after a power-up, which is the normal case for a passive tag, and the slice bench
+drives the wordline and plate line of each row that its accesses address. This design's history
+bench still reads the same row twice.
 
-## The pattern runs stall far more often with the hold delay (open)
-In the CI run of the branch `sense-hold-delay` (a clean clone, 8 cores), the first 48-cycle part of
-four of the six pattern runs stopped with "timestep too small" at a step limit of 0.3 ns: at
-fs_hot in a write cycle (cycle 8, 38.2 ns, as WE and WB switch), and at tt, sf_cold and ss_cold in
-modify cycles (cycles 21, 27 and 29, 31.8 to 33.2 ns, as the latches fire). The same part at tt ran
-through its first 22 cycles on a 0.15 ns limit, and so did the stalled trim read at fs_hot. In the
-CI runs of this design, three 128-cycle pattern runs never stalled. Each stall costs the cycles run
-before it and a run at 1.5 times the CPU time, so that CI run was heading for about 140 minutes on
-8 cores, against the 120 that CI may take, and was stopped. Which element raises the stall rate
-(the hold delay, present in every cycle, or the modify cycle) is not found yet, and no waveform of
-a stall was read.
+## Stalls as the latches fire (open)
+In the CI run of the branch that first carried the hold delay, four of six 48-cycle pattern runs
+stopped with "timestep too small" (trapezoidal rule damped by xmu 0.45, 0.3 ns step limit), and in
+the CI run of the design before it 64 of 714 slice reads did. We saved every node of stalled reads
+and read them:
+- A slice read at ff_hot (trapezoidal rule) stopped at 31.34 ns as the latches fired, with LEN at
+  1.6 V, PRE at 0 V and the sense nodes 0.05 to 0.1 V apart. More Newton iterations (itl4 100)
+  stopped at the same time. Gear, reltol 1e-4, gmin 1e-15 and vntol 10 uV each ran it through.
+- Three slice reads at tt (Gear) stopped at 31.95, 33.50 and 33.50 ns, as the latches fired or as
+  LENH rose. In each, the node between a hold latch's LENH switch and its input device floated 0.12
+  to 0.26 V below ground: the input device's gate, a sense node, falls as the latch fires while LENH
+  still holds the switch off, and its overlap pulls the node down.
+- A trim read at sf_cold (Gear, 2 ns limit) stopped at 32.41 ns, when in one 0.14 ns step the
+  latches' LENB fell from 2.2 to 0.5 V and their PMOS tails rose from 1.3 to 2.9 V. With a 0.3 ns
+  limit it stopped at 32.42 ns. With breakpoints every 0.04 ns from 31 to 34 ns it ran through.
+In every stall ngspice named the first node that no source fixes (PRE in the slice, A0 in the
+macro), so the name does not point at the cause. A run with a 100 times tighter tolerance and a 0.05
+ns step limit showed that the trapezoidal rule also put the sense slice's line levels 0.8 to 14 mV
+from that run at 19.9 ns, where Gear stayed within 0.9 to 1.7 mV, at about the same CPU time with a
+2 ns step limit. The branch `sense-hold-delay` therefore uses Gear with a 2 ns limit in its command
+benches. Gear still stalls: 3 of about 130 slice reads at tt (single threshold runs, vntol 1e-6), 8
+of 143 at ss_cold (with vntol 10 uV, which did not help), and one trim read at sf_cold, where the
+0.3 ns retry stalled too. A slice read that stalls is run again with tighter tolerances, and a macro
+run that stalls is run once more with the trapezoidal rule on a 0.3 ns step. Of single 48-cycle
+pattern runs with Gear, the two at tt (the typical pattern bench), one at fs_hot and one at ss_cold
+ran through. At sf_cold two runs stopped at 1.6252 and 1.6254 us, 32.3 ns into cycle 16, the first
+modify cycle, as its latches fired: a Gear run with code 1000, and the trapezoidal rerun of a run
+with code 0101, whose Gear run had stopped in its first cycle at 33.4 ns. The trapezoidal rerun of
+the code-1000 run stopped in cycle 28. So the first modify cycle at sf_cold is a point that both
+rules fail at, and the trimmed pattern bench fails there. Two other remedies were tried on single
+decks. Breakpoints every 0.05 ns for 2.5 ns after each LEN edge gave no stall in 40 slice reads at
+ss_cold against 2 of the same 40 without them, at 37% more CPU time a read, but a pattern run at
+sf_cold with breakpoints for 3 ns after each LEN edge stopped at 39.5 ns of its first cycle, after
+WB rose, outside them. ngspice's resume after a stall starts the run again from time zero. The
+supply bench (six reads at tt, a plain deck that runs once) stopped at 529 ns under the trapezoidal
+rule, as the latches of its sixth read fired, and ran through with Gear, so on the branch it uses
+Gear; the other plain decks keep the trapezoidal rule, under which they run through at every corner.
+The CI run of that branch is in the CPU notes.
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
