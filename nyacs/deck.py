@@ -1,8 +1,10 @@
 """Writes plain ngspice decks around the NYACS macro."""
 
-from . import cycle
+from . import cycle, ngspice
 
 import os
+import re
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,12 +84,44 @@ def macro(waves, rows, vovr="0", supplies=None):
     lines += [f"Cload_q{column} q{column} 0 {Q_LOAD_FF}f" for column in range(8)]
     ports = " ".join(port.lower() if port != "VSS" else "0" for port in cycle.PORTS)
     lines += ["", "* MACRO", f"Xnyacs {ports} nyacs {rows_parameters(rows)}"]
+    if not supplies:
+        lines += ["", "* LEVEL SHIFTER START STATES"] + shifter_nodeset(waves)
 
     # KLU factors the whole macro's matrix in about a third of Sparse's time, with the same
     # timepoints. It breaks .noise, which no macro deck runs. The sense slice stays on Sparse,
     # where KLU took more operating-point iterations and other timepoints.
     lines += ["", "* SOLVER", ".option klu"]
     return lines
+
+
+SHIFTER = re.compile(r"^X(ls|ts)_(\w+) (\w+) (.+) ok VDDL VDDA VSS (level|trim)_shifter$", re.IGNORECASE)
+
+
+def shifter_nodes():
+    """Each pin's level shifter in the macro: the pin, and the net and inner node of its latch that rest
+    high while the pin is low."""
+    nodes = []
+    for line in (ROOT / "circuits" / "nyacs.spice").read_text().splitlines():
+        match = SHIFTER.match(line)
+        if match:
+            kind, instance, pin, outputs = match[1].lower(), match[2].lower(), match[3], match[4].split()
+            low_side = outputs[-1]  # OUTB, the last output of either shifter
+            nodes.append((pin.upper(), f"xnyacs.{low_side.lower()}", f"xnyacs.x{kind}_{instance}.set"))
+    return nodes
+
+
+def shifter_nodeset(waves):
+    """Start guesses for every level shifter's latch from its pin's level at time zero. From no guess,
+    the operating point took 3,505 iterations at sf_cold, and on some decks none was found on KLU."""
+    nodes = shifter_nodes()
+    pins = cycle.ADDRESS + cycle.STROBES + cycle.DATA + cycle.TRIM
+    if sorted(pin for pin, _, _ in nodes) != sorted(pins):
+        raise ValueError("the macro's level shifters do not match its 1.2 V pins")
+    guesses = []
+    for pin, outb, inner in nodes:
+        high = waves.points.get(pin, [(0.0, 0)])[0][1]
+        guesses += [f"v({outb})={{{'0' if high else 'vdd'}}}", f"v({inner})={{{'vdd' if high else '0'}}}"]
+    return [".nodeset " + " ".join(guesses[index:index + 6]) for index in range(0, len(guesses), 6)]
 
 
 def tran(stop_ns, step_ns=2):
@@ -159,3 +193,44 @@ def sense_slice(waves, rows, codes, vovr, row=0):
             nodes.append(port.lower())
     lines += ["", "* COLUMN BLOCK", f"Xcols {' '.join(nodes)} columns {rows_parameters(rows)}"]
     return lines
+
+
+def run_macro(lines, folder, name, expect):
+    """A macro deck, run once more where it failed in a known way, with the second run named in its log.
+
+    KLU's operating point fails on some macro decks where Sparse finds it, so such a deck runs again
+    without KLU. A run that stalls as the latches fire runs again on half the step limit, which has
+    run through every such stall tried. A second failure fails the run.
+    """
+    try:
+        figures = ngspice.run(lines, folder, name, expect)
+        figures["run_again"] = 0
+        return figures
+    except ngspice.SimulationError as error:
+        if error.no_operating_point:
+            note, again = "operating point failed on KLU, run again on Sparse", without_klu(lines)
+        elif error.stalled:
+            note, again = "stalled, run again on half the step limit", with_step_limit(lines, MOST_STEP_NS / 2)
+        else:
+            raise
+    print(f"{name}: {note}", file=sys.stderr)
+    figures = ngspice.run([lines[0], f"* {note}"] + again[1:], folder, f"{name}_again", expect)
+    figures["run_again"] = 1
+    return figures
+
+
+def without_klu(lines):
+    if ".option klu" not in lines:
+        raise ValueError("the deck does not use KLU")
+    return [line for line in lines if line != ".option klu"]
+
+
+def with_step_limit(lines, step_ns):
+    found = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
+    if len(found) != 1:
+        raise ValueError(f"the deck has {len(found)} .tran lines, not one")
+    words = lines[found[0]].split()
+    if len(words) != 5:
+        raise ValueError(f"{lines[found[0]]!r} has no step limit")
+    words[4] = f"{step_ns:g}n"
+    return lines[:found[0]] + [" ".join(words)] + lines[found[0] + 1:]

@@ -10,6 +10,18 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 class SimulationError(RuntimeError):
     """ngspice failed, reported an error, or left out a figure that was asked for."""
 
+    def __init__(self, message, log=""):
+        super().__init__(message)
+        self.log = log
+
+    @property
+    def stalled(self):
+        return "Timestep too small" in self.log
+
+    @property
+    def no_operating_point(self):
+        return "op failed" in self.log.lower()
+
 
 def run(lines, folder, name, expect=()):
     folder = Path(folder)
@@ -25,7 +37,7 @@ def run(lines, folder, name, expect=()):
     errors = [line for line in text.splitlines() if re.match(r"\s*(Error|ERROR)\b", line) or "failed!" in line]
     if done.returncode != 0 or errors or stalls:
         shown = "; ".join((stalls + errors)[:3]) or f"exit {done.returncode}"
-        raise SimulationError(f"{deck}: {shown}")
+        raise SimulationError(f"{deck}: {shown}", text)
     figures = {}
     for line in text.splitlines():
         match = FIGURE.match(line.strip())

@@ -1,20 +1,19 @@
-"""Trimmed pattern run: trim at 25 C and 3.3 V on the corner's process, then the four patterns."""
+"""Trimmed pattern run: trim at 25 C and 3.3 V on the corner's process, then the four patterns in four parts."""
 
 import os
 import sys
 from pathlib import Path
 
-from . import cycle, deck, ngspice
+from . import cycle, deck, ngspice, patternrun
 from .cycle import Access
 
 TRIM_ROW = 15
 TRIM_TEMP, TRIM_VDD, TRIM_VDDL = 25, 3.3, 1.2
 SAMPLE_NS = 40  # Q holds the decision from LEN on, and the pattern runs check that it holds to the cycle's end
-RESET_ROWS = [cycle.row_word(0)] * 16
 
 
 def trim_rows():
-    rows = list(RESET_ROWS)
+    rows = list(patternrun.POWER_UP_ROWS)
     rows[TRIM_ROW] = cycle.row_word(cycle.CHECKERBOARD[TRIM_ROW])
     return rows
 
@@ -32,7 +31,7 @@ def trim_read(folder, codes, bit):
     lines += deck.macro(waves, trim_rows()) + deck.tran(SAMPLE_NS + 2, 1)
     lines += ["", ".control", "save v(vddl) v(temperature) " + " ".join(f"v(q{c})" for c in range(8)), "run",
               *body, ".endc", ".end"]
-    figures = ngspice.run(lines, folder, f"trim_bit{bit}", [f"q{c}" for c in range(8)] + ["temp_c"])
+    figures = deck.run_macro(lines, folder, f"trim_bit{bit}", [f"q{c}" for c in range(8)] + ["temp_c"])
     return [int(figures[f"q{c}"] > figures["vddl_level"] / 2) for c in range(8)], figures["temp_c"]
 
 
@@ -48,35 +47,13 @@ def search(folder):
     return codes, temperature
 
 
-def patterns(folder, codes):
-    accesses = cycle.pattern_accesses()
-    waves = cycle.stimulus(accesses, codes)
-    body = deck.sample_checks(accesses) + [
-        "meas tran temp_c find v(temperature) at=1n",
-        "let pre_half = vddl_level / 2",
-        f"meas tran pre_span trig v(pre) val=$&pre_half rise=2 targ v(pre) val=$&pre_half rise={len(accesses)}",
-        f"let clock_mhz = {len(accesses) - 2}e-6 / pre_span",
-        'echo "errors = $&errors"',
-        'echo "bits_read = $&bits_read"',
-        'echo "clock_mhz = $&clock_mhz"',
-        'echo "run_temp_c = $&temp_c"',
-    ]
-    lines = deck.command_header("NYACS four patterns with trimmed codes")
-    lines += deck.macro(waves, RESET_ROWS) + deck.tran(len(accesses) * cycle.PERIOD_NS)
-    save = ["v(vddl)", "v(pre)", "v(temperature)"] + [f"v(q{c})" for c in range(8)]
-    lines += ["", ".control", "save " + " ".join(save), "run", *body, ".endc", ".end"]
-    return ngspice.run(lines, folder, "patterns", ["errors", "bits_read", "clock_mhz", "run_temp_c"])
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     codes, trim_temperature = search(folder)
     for column, code in enumerate(codes):
         print(f"trim_code_{column} = {code}")
     print(f"trim_temp_c = {trim_temperature:g}")
-    figures = patterns(folder, codes)
-    for name in ("errors", "bits_read", "clock_mhz", "run_temp_c"):
-        print(f"{name} = {figures[name]:g}")
+    patternrun.print_figures(patternrun.run_parts(folder, codes, "NYACS four patterns with trimmed codes"))
 
 
 if __name__ == "__main__":

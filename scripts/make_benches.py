@@ -10,7 +10,6 @@ from nyacs import cycle, deck  # noqa: E402
 from nyacs.cycle import Access  # noqa: E402
 
 CHECKERBOARD_ROWS = [cycle.row_word(byte) for byte in cycle.CHECKERBOARD]
-RESET_ROWS = [cycle.row_word(0)] * 16
 LINES = [f"wl{row}" for row in range(16)] + [f"pl{row}" for row in range(16)]
 
 
@@ -21,20 +20,6 @@ def keep(holder, value, sense):
 
 def control(body, save):
     return ["", ".control", "save " + " ".join(save), "run", *body, ".endc", ".end"]
-
-
-def patterns():
-    accesses = cycle.pattern_accesses()
-    waves = cycle.stimulus(accesses)
-    stop = len(accesses) * cycle.PERIOD_NS
-    body = deck.sample_checks(accesses) + [
-        'echo "errors = $&errors"',
-        'echo "bits_read = $&bits_read"',
-    ]
-    lines = deck.header("NYACS four patterns, written and read back, mid-scale trim")
-    lines += deck.macro(waves, RESET_ROWS) + deck.tran(stop)
-    lines += control(body, ["v(vddl)"] + [f"v(q{column})" for column in range(8)])
-    return lines
 
 
 def margin():
@@ -140,7 +125,7 @@ def powerup():
     return lines + control(body, save)
 
 
-BENCHES = {"patterns": patterns, "margin": margin, "access": access, "supply": supply, "powerup": powerup}
+BENCHES = {"margin": margin, "access": access, "supply": supply, "powerup": powerup}
 
 
 def main():

@@ -1,0 +1,142 @@
+import pytest
+
+from nyacs import cycle, deck, ngspice, patternrun
+
+STALL = 'doAnalyses: TRAN:  Timestep too small; time = 2.02181e-06, timestep = 3.75e-22: trouble with node "a0"'
+NO_OPERATING_POINT = "Error: Transient op failed, timestep too small"
+
+
+# START ARRAYS
+
+def test_first_part_starts_from_the_power_up_array():
+    assert patternrun.start_rows(0) == [cycle.row_word(0)] * 16
+
+
+def test_each_later_part_starts_from_the_pattern_before():
+    # The checkerboard and its inverse differ in every row, so a part started from its own
+    # pattern, or from the one after, fails here.
+    assert patternrun.start_rows(1) == [cycle.row_word(byte) for byte in cycle.PATTERNS["checkerboard"]]
+    assert patternrun.start_rows(2) == [cycle.row_word(byte) for byte in cycle.PATTERNS["inverse"]]
+    assert patternrun.start_rows(3) == [cycle.row_word(0xFF)] * 16
+
+
+@pytest.mark.parametrize("part", [-1, 4])
+def test_part_outside_the_four_fails(part):
+    with pytest.raises(ValueError, match="part"):
+        patternrun.start_rows(part)
+
+
+def test_part_writes_then_reads_its_pattern_from_its_start_array(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    lines = patternrun.part_lines(2, [8] * 8, "title")
+    macro = next(line for line in lines if line.startswith("Xnyacs "))
+    assert "row0=426 row1=341" in macro  # the inverse of the checkerboard, with RBL at 1 and RBLB at 0
+    checks = [line for line in lines if line.startswith("let errors = errors")]
+    assert len(checks) == 128  # 16 reads of 8 bits
+    assert any(".tran" in line and f"{32 * cycle.PERIOD_NS:g}n" in line for line in lines)
+
+
+# SUMS OVER THE PARTS
+
+def fake_parts(monkeypatch, figures):
+    def run_part(folder, part, codes, title):
+        if isinstance(figures[part], Exception):
+            raise figures[part]
+        return dict(figures[part])
+    monkeypatch.setattr(patternrun, "run_part", run_part)
+
+
+def part(errors=0, bits=128, clock=10.05, again=0):
+    return {"errors": errors, "bits_read": bits, "clock_mhz": clock, "run_temp_c": 25, "run_again": again}
+
+
+def test_errors_and_bits_add_up_and_the_slowest_clock_counts(monkeypatch, tmp_path):
+    fake_parts(monkeypatch, [part(0, clock=10.05), part(2, clock=9.9), part(1, 120, clock=10.1), part(0, again=1)])
+    figures = patternrun.run_parts(tmp_path, [8] * 8, "title")
+    assert figures["errors"] == 3
+    assert figures["bits_read"] == 504
+    assert figures["clock_mhz"] == 9.9
+    assert figures["parts_run_again"] == 1
+    fake_parts(monkeypatch, [part(clock=9.9), part(clock=10.05), part(clock=10.1), part(clock=10.2)])
+    assert patternrun.run_parts(tmp_path, [8] * 8, "title")["clock_mhz"] == 9.9
+
+
+def test_a_failed_part_fails_the_run(monkeypatch, tmp_path):
+    fake_parts(monkeypatch, [part(), ngspice.SimulationError("part stalled"), part(), part()])
+    with pytest.raises(ngspice.SimulationError, match="part 1: part stalled"):
+        patternrun.run_parts(tmp_path, [8] * 8, "title")
+
+
+# SECOND RUNS OF A MACRO DECK
+
+DECK = ["title", ".option klu", ".tran 2n 100n 0 0.3n", ".end"]
+
+
+def fake_ngspice(monkeypatch, outcomes):
+    decks = []
+
+    def run(lines, folder, name, expect=()):
+        decks.append((name, list(lines)))
+        outcome = outcomes[len(decks) - 1]
+        if isinstance(outcome, Exception):
+            raise outcome
+        return dict(outcome)
+    monkeypatch.setattr(deck.ngspice, "run", run)
+    return decks
+
+
+def test_operating_point_failure_runs_again_on_sparse(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [ngspice.SimulationError("x", NO_OPERATING_POINT), {"errors": 0}])
+    figures = deck.run_macro(DECK, tmp_path, "run", ["errors"])
+    assert figures == {"errors": 0, "run_again": 1}
+    assert ".option klu" in decks[0][1] and ".option klu" not in decks[1][1]
+    assert decks[1][0] == "run_again" and "Sparse" in decks[1][1][1]
+
+
+def test_stall_runs_again_on_half_the_step(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [ngspice.SimulationError("x", STALL), {"errors": 0}])
+    deck.run_macro(DECK, tmp_path, "run", ["errors"])
+    assert ".tran 2n 100n 0 0.15n" in decks[1][1]
+
+
+def test_a_second_failure_or_another_error_fails(monkeypatch, tmp_path):
+    fake_ngspice(monkeypatch, [ngspice.SimulationError("x", STALL), ngspice.SimulationError("again", STALL)])
+    with pytest.raises(ngspice.SimulationError, match="again"):
+        deck.run_macro(DECK, tmp_path, "run", ["errors"])
+    fake_ngspice(monkeypatch, [ngspice.SimulationError("no figure errors", "errors missing")])
+    with pytest.raises(ngspice.SimulationError, match="no figure"):
+        deck.run_macro(DECK, tmp_path, "run", ["errors"])
+
+
+def test_first_run_that_passes_is_not_run_again(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [{"errors": 0}])
+    assert deck.run_macro(DECK, tmp_path, "run", ["errors"])["run_again"] == 0
+    assert len(decks) == 1
+
+
+def test_step_limit_needs_one_tran_line_with_a_limit():
+    with pytest.raises(ValueError, match="no step limit"):
+        deck.with_step_limit(["title", ".tran 2n 100n", ".end"], 0.15)
+    with pytest.raises(ValueError, match="2 .tran"):
+        deck.with_step_limit(["title", ".tran 2n 100n 0 1n", ".tran 2n 100n 0 1n"], 0.15)
+
+
+# LEVEL SHIFTER START STATES
+
+def test_every_pin_shifter_gets_a_start_state_from_its_pin():
+    waves = cycle.stimulus([cycle.Access("read", 2, 0)], [9] + [8] * 7)
+    guesses = " ".join(deck.shifter_nodeset(waves))
+    assert guesses.count("v(") == 2 * 55
+    # PRE starts high, and row 2 sets A1 but not A0. T0_0 is the low bit of code 9, so it starts high.
+    assert "v(xnyacs.pre_hv_rawb)={0} v(xnyacs.xls_pre.set)={vdd}" in guesses
+    assert "v(xnyacs.a0_hvb)={vdd} v(xnyacs.xls_a0.set)={0}" in guesses
+    assert "v(xnyacs.a1_hvb)={0} v(xnyacs.xls_a1.set)={vdd}" in guesses
+    assert "v(xnyacs.tb0_0)={0} v(xnyacs.xts_t0_0.set)={vdd}" in guesses
+    assert "v(xnyacs.tb0_1)={vdd} v(xnyacs.xts_t0_1.set)={0}" in guesses
+
+
+def test_power_up_deck_has_no_start_states():
+    waves = cycle.stimulus([None])
+    lines = deck.macro(waves, [256] * 16, supplies=("pwl(0 0 20n {vdd})", "dc {vddl}"))
+    assert not any(line.startswith(".nodeset") for line in lines)
