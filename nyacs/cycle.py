@@ -6,6 +6,7 @@ from dataclasses import dataclass, field
 PERIOD_NS = 99.5
 EDGE_NS = 0.5
 DRIVER_OHMS = 500  # the tester's source on VOVR
+ROWS, COLUMNS = 16, 8
 
 STROBES = ["PRE", "CLAMP", "WLE", "PLE", "REFS", "SEN", "LEN", "WB", "WE", "OVREF", "OVEXT"]
 ADDRESS = [f"A{bit}" for bit in range(4)]
@@ -33,6 +34,21 @@ SAMPLE_NS = 97  # Q is sampled at the end of the cycle, after PRE, as the logic 
 TAKEN_NS = 19.9  # the converter gates join the lines at SEN, so line levels are read just before
 
 
+def check_row(row):
+    if isinstance(row, bool) or not isinstance(row, int) or not 0 <= row < ROWS:
+        raise ValueError(f"row {row!r} outside 0..{ROWS - 1}")
+    return row
+
+
+def check_codes(codes):
+    """The trim codes, one a column, each 0..15."""
+    codes = list(codes)
+    if len(codes) != COLUMNS or any(isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 16
+                                    for code in codes):
+        raise ValueError(f"trim codes must be {COLUMNS} values 0..15, got {codes}")
+    return codes
+
+
 @dataclass
 class Access:
     kind: str  # read, write, trim, threshold
@@ -43,8 +59,7 @@ class Access:
     def __post_init__(self):
         if self.kind not in ("read", "write", "trim", "threshold"):
             raise ValueError(f"unknown access kind {self.kind!r}")
-        if not 0 <= self.row < 16:
-            raise ValueError(f"row {self.row} outside 0..15")
+        check_row(self.row)
         if not 0 <= self.data < 256:
             raise ValueError(f"data {self.data} outside one byte")
 
@@ -78,9 +93,7 @@ class Waves:
 
 def stimulus(accesses, trim_codes=None, start_ns=0.0):
     """Levels of every 1.2 V input for the accesses, one a cycle (None for an idle one), from start_ns."""
-    codes = trim_codes if trim_codes is not None else [8] * 8
-    if len(codes) != 8 or any(not 0 <= code < 16 for code in codes):
-        raise ValueError(f"trim codes must be eight values 0..15, got {codes}")
+    codes = check_codes(trim_codes if trim_codes is not None else [8] * 8)
     waves = Waves()
     for name in STROBES + ADDRESS + DATA:
         waves.points[name] = [(0.0, 0)]

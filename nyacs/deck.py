@@ -136,6 +136,8 @@ ROW_DRIVER_OHMS = 300  # the row decoder's WL and PL drivers
 
 def sense_slice(waves, rows, codes, vovr, row=0):
     """The column block alone, its VDDA-level strobes and one row's WL and PL driven from the bench."""
+    codes = cycle.check_codes(codes)
+    cycle.check_row(row)
     lines = ["", "* SUPPLIES", "Vvdda vdda 0 dc {vdd}", "Vvddl vddl 0 dc {vddl}", "", "* STROBES AT VDDA"]
     driven = {"WLE": f"wl{row}", "PLE": f"pl{row}"}
     for name in SLICE_STROBES + ["WLE", "PLE"] + cycle.DATA:
