@@ -48,8 +48,14 @@ def main():
     slice_.print_counts()
 
 
-if __name__ == "__main__":
+def cli():
+    # WaveformError, PolarityError and SearchError are ValueErrors, as are a bad trim code and a
+    # search that cannot start.
     try:
         main()
-    except (ngspice.SimulationError, threshold.WaveformError, threshold.PolarityError) as error:
+    except (ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"history: {error}")
+
+
+if __name__ == "__main__":
+    cli()

@@ -11,6 +11,11 @@ from pathlib import Path
 
 COLUMNS = 8
 
+# Q is a CMOS output on VDDL and sits within a few millivolts of a rail 2 ns after LEN, even for a
+# line within 1 mV of the flip. A level in the middle half is a latch that has not resolved, which
+# the logic could read either way, so it fails rather than count as a bit.
+LOW_Q, HIGH_Q = 0.25, 0.75  # fractions of VDDL
+
 
 class WaveformError(ValueError):
     """A table that is missing, garbled or too short for the read."""
@@ -57,6 +62,8 @@ def load_table(path):
             values = [float(word) for word in words]
         except ValueError:
             raise WaveformError(f"{path}:{number}: not a number in {' '.join(words)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise WaveformError(f"{path}:{number}: not a finite number in {' '.join(words)!r}")
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns.get("time")
@@ -67,10 +74,17 @@ def load_table(path):
     return columns
 
 
+def finite(name, *values):
+    for value in values:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise WaveformError(f"{name} is {value!r}, not a finite number")
+
+
 def value_at(columns, name, when):
     time = columns["time"]
     if name not in columns:
         raise WaveformError(f"no vector {name}")
+    finite(f"the time of {name}", when)
     if not time[0] <= when <= time[-1]:
         raise WaveformError(f"{name} at {when * 1e9:.2f} ns is outside the table ({time[0] * 1e9:.2f} to {time[-1] * 1e9:.2f} ns)")
     values = columns[name]
@@ -84,6 +98,9 @@ def value_at(columns, name, when):
 
 def crossing(columns, name, level, after, rising=True):
     """First time after `after` that the vector crosses level in the given sense."""
+    if name not in columns:
+        raise WaveformError(f"no vector {name}")
+    finite(f"the crossing level of {name}", level, after)
     time, values = columns["time"], columns[name]
     for index in range(1, len(time)):
         if time[index] <= after:
@@ -95,13 +112,28 @@ def crossing(columns, name, level, after, rising=True):
     raise WaveformError(f"{name} never crosses {level:.3f} V {'up' if rising else 'down'} after {after * 1e9:.2f} ns")
 
 
+def bit_from_level(level, vddl, name="Q"):
+    """0 or 1 for a Q level near a rail of VDDL."""
+    finite(name, level)
+    finite("VDDL", vddl)
+    if vddl <= 0:
+        raise WaveformError(f"VDDL is {vddl} V")
+    if level <= LOW_Q * vddl:
+        return 0
+    if level >= HIGH_Q * vddl:
+        return 1
+    raise WaveformError(f"{name} is {level:.3f} V, at neither rail of {vddl:g} V")
+
+
 def check_reads(reads):
     for read in reads:
+        finite("a forced level", read.forced)
         if len(read.bits) != COLUMNS or len(read.bitlines) != COLUMNS:
             raise WaveformError(f"read at {read.forced:.4f} V has {len(read.bits)} bits and "
                                 f"{len(read.bitlines)} bitlines for {COLUMNS} columns")
         if any(bit not in (0, 1) for bit in read.bits):
             raise WaveformError(f"read at {read.forced:.4f} V has bits {read.bits}, not 0 or 1")
+        finite(f"a line of the read at {read.forced:.4f} V", read.reference, *read.bitlines)
 
 
 def read_decisions(path, forced, vdda, vddl, start, sample, inside="", taken=None):
@@ -112,14 +144,20 @@ def read_decisions(path, forced, vdda, vddl, start, sample, inside="", taken=Non
     as "xcols."); LEN and Q are the bench's.
     """
     columns = load_table(path)
-    decision = crossing(columns, "v(len)", vdda / 2, start)
-    if taken is None:
-        taken = decision
-    elif taken >= decision:
-        raise WaveformError(f"lines taken at {taken * 1e9:.2f} ns, after the decision at {decision * 1e9:.2f} ns")
-    bitlines = [value_at(columns, f"v({inside}bl{column})", taken) for column in range(COLUMNS)]
-    reference = value_at(columns, f"v({inside}rbl)", taken)
-    bits = [int(value_at(columns, f"v(q{column})", sample) > vddl / 2) for column in range(COLUMNS)]
+    try:
+        finite("VDDA", vdda)
+        finite("the forced level", forced)
+        decision = crossing(columns, "v(len)", vdda / 2, start)
+        if taken is None:
+            taken = decision
+        elif taken >= decision:
+            raise WaveformError(f"lines taken at {taken * 1e9:.2f} ns, after the decision at {decision * 1e9:.2f} ns")
+        bitlines = [value_at(columns, f"v({inside}bl{column})", taken) for column in range(COLUMNS)]
+        reference = value_at(columns, f"v({inside}rbl)", taken)
+        levels = [value_at(columns, f"v(q{column})", sample) for column in range(COLUMNS)]
+        bits = [bit_from_level(level, vddl, f"Q{column}") for column, level in enumerate(levels)]
+    except WaveformError as error:
+        raise WaveformError(f"{path}: {error}") from None
     return Read(forced, bitlines, reference, bits)
 
 
@@ -131,8 +169,8 @@ def flip_points(reads, resolution=0.0):
     is then the middle of the crossed interval. The columns taken this way are listed in the
     result's crossed attribute.
     """
-    if resolution < 0:
-        raise ValueError(f"resolution {resolution} V is negative")
+    if not 0 <= resolution < math.inf:
+        raise ValueError(f"resolution {resolution} V is negative or not a finite number")
     check_reads(reads)
     flips = Flips()
     for column in range(COLUMNS):
@@ -157,6 +195,8 @@ def worst_error(thresholds, midpoint):
     """Largest |threshold - midpoint| over the columns, in volts, and the column that has it."""
     if not thresholds:
         raise ValueError("no thresholds")
+    finite("the midpoint", midpoint)
+    finite("a threshold", *thresholds)
     errors = [abs(value - midpoint) for value in thresholds]
     worst = max(range(len(errors)), key=errors.__getitem__)
     return errors[worst], worst
@@ -169,6 +209,10 @@ def next_level(reads, low, high, resolution):
     column's flip lies between the highest level it read as 0 and the lowest it read as 1. The next
     level halves the widest such interval, so one read narrows every column whose interval holds it.
     """
+    if not 0 < resolution < math.inf:
+        raise ValueError(f"resolution {resolution} V is not a positive finite number")
+    finite("the search range", low, high)
+    check_reads(reads)
     taken = [read.forced for read in reads]
     for end in (low, high):
         if not any(abs(level - end) < resolution / 100 for level in taken):
@@ -193,8 +237,9 @@ def search_level(reads, centre, span, widest, resolution, most_reads=None):
     because a cut on the step grid leaves no part that needs one more read only for a fraction of
     a step. The level depends on the reads only as a set, not on their order.
     """
-    if resolution <= 0 or not 0 < span <= widest:
+    if not 0 < resolution < math.inf or not 0 < span <= widest < math.inf:
         raise ValueError(f"span {span} V, widest {widest} V and resolution {resolution} V do not make a search")
+    finite("the search centre", centre)
     check_reads(reads)
     near = resolution / 100  # a read counts as taken at a level this close to it
     slack = resolution * 1e-6

@@ -157,8 +157,14 @@ def main():
     print(f"reference_shift_mv = {spread * 1e3:.2f}")
 
 
-if __name__ == "__main__":
+def cli():
+    # WaveformError, PolarityError and SearchError are ValueErrors, as are a bad trim code and a
+    # search that cannot start.
     try:
         main()
-    except (ngspice.SimulationError, threshold.WaveformError, threshold.PolarityError) as error:
+    except (ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"threshold: {error}")
+
+
+if __name__ == "__main__":
+    cli()

@@ -4,7 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import cycle, deck, ngspice
+from . import cycle, deck, ngspice, threshold
 from .cycle import Access
 
 TRIM_ROW = 15
@@ -32,8 +32,10 @@ def trim_read(folder, codes, bit):
     lines += deck.macro(waves, trim_rows()) + deck.tran(SAMPLE_NS + 2, 1)
     lines += ["", ".control", "save v(vddl) v(temperature) " + " ".join(f"v(q{c})" for c in range(8)), "run",
               *body, ".endc", ".end"]
-    figures = ngspice.run(lines, folder, f"trim_bit{bit}", [f"q{c}" for c in range(8)] + ["temp_c"])
-    return [int(figures[f"q{c}"] > figures["vddl_level"] / 2) for c in range(8)], figures["temp_c"]
+    figures = ngspice.run(lines, folder, f"trim_bit{bit}", [f"q{c}" for c in range(8)] + ["temp_c", "vddl_level"])
+    bits = [threshold.bit_from_level(figures[f"q{c}"], figures["vddl_level"], f"Q{c} of trim read bit {bit}")
+            for c in range(8)]
+    return bits, figures["temp_c"]
 
 
 def search(folder):
@@ -79,8 +81,13 @@ def main():
         print(f"{name} = {figures[name]:g}")
 
 
-if __name__ == "__main__":
+def cli():
+    # A Q at neither rail (WaveformError) and a bad trim code are both ValueErrors.
     try:
         main()
-    except ngspice.SimulationError as error:
+    except (ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"patterns_trim: {error}")
+
+
+if __name__ == "__main__":
+    cli()

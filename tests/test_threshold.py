@@ -240,3 +240,93 @@ def test_lines_taken_after_the_decision_fail(tmp_path):
     table = lines_step_table(tmp_path / "step.txt")
     with pytest.raises(threshold.WaveformError, match="after the decision"):
         threshold.read_decisions(table, 1.0, 3.3, 1.2, 1e-9, 35e-9, taken=30e-9)
+
+
+# LEVELS THAT ARE NO LEVEL
+
+def read_case(name, **options):
+    return threshold.read_decisions(CASES / f"{name}.txt", 0.95, 3.3, 1.2, 1e-9, 50e-9, **options)
+
+
+@pytest.mark.parametrize("name", ["nan_bitline", "inf_bitline", "nan_reference", "minus_inf_reference", "nan_q",
+                                  "inf_q", "nan_time", "inf_time", "inf_len", "nan_len"])
+def test_nan_or_inf_in_a_table_fails(name):
+    with pytest.raises(threshold.WaveformError, match=f"{name}.txt:\\d+: not a finite number"):
+        read_case(name)
+    with pytest.raises(threshold.WaveformError, match="not a finite number"):
+        threshold.load_table(CASES / f"{name}.txt")
+
+
+def test_missing_len_fails():
+    with pytest.raises(threshold.WaveformError, match=r"missing_len.txt: no vector v\(len\)"):
+        read_case("missing_len")
+
+
+@pytest.mark.parametrize("vdda, vddl, start, sample, taken", [
+    (float("nan"), 1.2, 1e-9, 50e-9, None),
+    (float("inf"), 1.2, 1e-9, 50e-9, None),
+    (3.3, float("nan"), 1e-9, 50e-9, None),
+    (3.3, float("inf"), 1e-9, 50e-9, None),
+    (3.3, 1.2, float("nan"), 50e-9, None),
+    (3.3, 1.2, 1e-9, float("nan"), None),
+    (3.3, 1.2, 1e-9, float("inf"), None),
+    (3.3, 1.2, 1e-9, 50e-9, float("nan")),
+    (3.3, 1.2, 1e-9, 50e-9, float("-inf")),
+])
+def test_nan_or_inf_argument_fails(vdda, vddl, start, sample, taken):
+    with pytest.raises(threshold.WaveformError, match="not a finite number|outside the table"):
+        threshold.read_decisions(CASES / "known_10.txt", LEVELS[10], vdda, vddl, start, sample, taken=taken)
+
+
+def test_q_between_the_rails_fails():
+    assert read_case("low_rail_q").bits[5] == 0
+    assert read_case("high_rail_q").bits[5] == 1
+    for name in ("mid_q", "low_band_q", "high_band_q"):
+        with pytest.raises(threshold.WaveformError, match=f"{name}.txt: Q5 is 0.[3-9]\\d\\d V, at neither rail"):
+            read_case(name)
+
+
+def test_q_band_scales_with_vddl():
+    # 0.5 V is a 0 on a 2.4 V supply and undecided on 1.2 V, so VDDA or a fixed level in its place fails
+    assert threshold.bit_from_level(0.5, 2.4) == 0
+    assert threshold.bit_from_level(1.0, 1.2) == 1
+    assert threshold.bit_from_level(0.2, 1.2) == 0
+    for level, vddl in ((0.5, 1.2), (1.2, 2.4), (0.36, 1.08), (0.78, 1.08)):
+        with pytest.raises(threshold.WaveformError, match="neither rail"):
+            threshold.bit_from_level(level, vddl)
+    for level, vddl in ((float("nan"), 1.2), (float("inf"), 1.2), (0.0, float("nan")), (0.0, 0.0)):
+        with pytest.raises(threshold.WaveformError):
+            threshold.bit_from_level(level, vddl)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), float("-inf")])
+def test_nan_or_inf_threshold_fails(bad):
+    for thresholds in ([bad, 1.010], [1.010, bad]):
+        with pytest.raises(threshold.WaveformError, match="a threshold is"):
+            threshold.worst_error(thresholds, MIDPOINT)
+    with pytest.raises(threshold.WaveformError, match="the midpoint is"):
+        threshold.worst_error([1.010, 0.980], bad)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_nan_or_inf_read_fails(bad):
+    good = slice_read(1.000)
+    for broken in (threshold.Read(1.0, [1.0] * 7 + [bad], 1.0, good.bits),
+                   threshold.Read(1.0, good.bitlines, bad, good.bits),
+                   threshold.Read(bad, good.bitlines, 1.0, good.bits)):
+        with pytest.raises(threshold.WaveformError, match="not a finite number"):
+            threshold.flip_points(reads("known") + [broken], 0.002)
+        with pytest.raises(threshold.WaveformError, match="not a finite number"):
+            threshold.search_level([broken], MIDPOINT, 0.012, 0.5, RESOLUTION)
+    with pytest.raises(threshold.WaveformError, match="centre"):
+        threshold.search_level([], bad, 0.012, 0.5, RESOLUTION)
+    with pytest.raises(ValueError, match="do not make a search"):
+        threshold.search_level([], MIDPOINT, bad, 0.5, RESOLUTION)
+    with pytest.raises(ValueError, match="do not make a search"):
+        threshold.search_level([], MIDPOINT, 0.012, 0.5, bad)
+    with pytest.raises(ValueError, match="not a positive finite number"):
+        threshold.next_level([], 0.9, 1.1, bad)
+    with pytest.raises(threshold.WaveformError, match="search range"):
+        threshold.next_level([], bad, 1.1, RESOLUTION)
+    with pytest.raises(ValueError, match="not a finite number"):
+        threshold.flip_points(reads("known"), bad)
