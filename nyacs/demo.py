@@ -50,6 +50,18 @@ def setup(folder, root):
     os.environ["SIGNOFF_NETLIST"] = str(folder / "cells.spice")
 
 
+def cycle_line(index, access, figures, vddl):
+    """The line printed as cycle index ends, and whether its byte was read wrong."""
+    if access.kind == "write":
+        return f"write row {access.row:2d}: 0x{access.data:02X}", False
+    try:
+        byte = byte_from_levels([figures[f"q{index}_{column}"] for column in range(8)], vddl)
+    except (KeyError, ValueError) as error:
+        return f"read  row {access.row:2d}: {error}  WRONG", True
+    wrong = byte != access.data
+    return f"read  row {access.row:2d}: 0x{byte:02X}{'  WRONG' if wrong else ''}", wrong
+
+
 def main():
     folder = deck.ROOT / "build/demo"
     setup(folder, deck.ROOT)
@@ -58,27 +70,49 @@ def main():
     lines = deck.command_header("NYACS demo: two bytes written and read back at tt")
     lines += deck.macro(waves, [cycle.row_word(0)] * 16)
     lines += deck.tran(len(accesses) * cycle.PERIOD_NS)
-    lines += ["", ".control", "save v(vddl) " + " ".join(f"v(q{column})" for column in range(8)), "run",
-              "meas tran vddl_level find v(vddl) at=1n", 'echo "vddl_level = $&vddl_level"']
+
+    # CYCLE BY CYCLE
+    # The transient stops at the end of each cycle, echoes that cycle's Q levels and resumes, so a
+    # line can be printed for every cycle while the rest still runs.
+    lines += ["", ".control", "save v(vddl) " + " ".join(f"v(q{column})" for column in range(8))]
     expect = ["vddl_level"]
     for index, access in enumerate(accesses):
-        if access.kind != "read":
-            continue
-        at = index * cycle.PERIOD_NS + cycle.SAMPLE_NS
-        for column in range(8):
-            name = f"q{index}_{column}"
-            lines += [f"meas tran {name} find v(q{column}) at={at:g}n", f'echo "{name} = $&{name}"']
-            expect.append(name)
+        if index < len(accesses) - 1:
+            lines.append(f"stop when time > {(index + 1) * cycle.PERIOD_NS:g}n")
+        lines.append("run" if index == 0 else "resume")
+        if index == 0:
+            lines += ["meas tran vddl_level find v(vddl) at=1n", 'echo "vddl_level = $&vddl_level"']
+        if access.kind == "read":
+            at = index * cycle.PERIOD_NS + cycle.SAMPLE_NS
+            for column in range(8):
+                name = f"q{index}_{column}"
+                lines += [f"meas tran {name} find v(q{column}) at={at:g}n", f'echo "{name} = $&{name}"']
+                expect.append(name)
+        lines += [f'echo "cycle_done = {index}"', "delete all"]
     lines += [".endc", ".end"]
-    figures = ngspice.run(lines, folder, "demo", expect)
-    wrong = 0
-    for index, access in enumerate(accesses):
-        if access.kind == "write":
-            print(f"write row {access.row:2d}: 0x{access.data:02X}")
-            continue
-        byte = byte_from_levels([figures[f"q{index}_{column}"] for column in range(8)], figures["vddl_level"])
-        wrong += byte != access.data
-        print(f"read  row {access.row:2d}: 0x{byte:02X}{'' if byte == access.data else '  WRONG'}")
+
+    figures, done, wrong = {}, [], 0
+
+    def show(line):
+        nonlocal wrong
+        match = ngspice.FIGURE.match(line.strip())
+        if not match:
+            return
+        if match[1] != "cycle_done":
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:  # ngspice.run names the garbled figure once the run ends
+                figures[match[1]] = math.nan
+            return
+        index = int(match[2])
+        text, failed = cycle_line(index, accesses[index], figures, figures.get("vddl_level", math.nan))
+        print(text, flush=True)
+        done.append(index)
+        wrong += failed
+
+    ngspice.run(lines, folder, "demo", expect, on_line=show)
+    if len(done) != len(accesses):
+        sys.exit(f"demo: {len(done)} of {len(accesses)} cycles reported")
     if wrong:
         sys.exit(f"demo: {wrong} of {len(WRITES)} bytes read wrong")
 
