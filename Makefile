@@ -3,7 +3,9 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build benches test pytest signoff demo plots gmid untrim clean
+PIP := PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check
+
+.PHONY: all build packages plot-packages benches test pytest signoff demo plots gmid untrim clean
 
 all: build
 
@@ -19,11 +21,18 @@ build/benches: scripts/make_benches.py $(wildcard nyacs/*.py)
 	$(PYTHON) scripts/make_benches.py $@
 	touch $@
 
+# PYTHON PACKAGES
+packages:
+	$(PIP) pytest numpy
+
+plot-packages: packages
+	$(PIP) matplotlib
+
 # GENERATED BENCHES
 benches:
 	$(PYTHON) scripts/make_benches.py
 
-pytest: build
+pytest: build packages
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -35,13 +44,16 @@ signoff: build
 test: pytest signoff
 
 # Two bytes written and read back at tt, a few CPU-minutes.
-demo: build
+demo: build packages
 	$(PYTHON) -m nyacs.demo
 
-plots: build
+plots: build plot-packages build/sim/fe_loop-tt/fe_loop.txt
 	$(PYTHON) scripts/fe_loop_plot.py
 
-gmid:
+build/sim/fe_loop-tt/fe_loop.txt: benches/fe_loop.sp build/osdi/fecap.osdi
+	scripts/spice $< > /dev/null
+
+gmid: packages
 	$(PYTHON) scripts/gmid.py
 
 # The untrimmed patterns at every corner, outside CI: the typical pattern bench at each corner.

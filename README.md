@@ -36,6 +36,32 @@ the sense path's offset.
                  +----------------------------------------------+
 ```
 
+## Getting started
+
+The project needs:
+- ngspice 45 and OpenVAF on the path
+- the IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2`, where `PDK_ROOT` is `/opt/pdk` when it is not set
+- Python 3 with pip, from which `make` installs pytest and numpy (and matplotlib for `make plots`)
+- the sign-off command `signoff` on the path, which runs the benches and judges each figure
+  against the specification
+
+Two commands cover the normal use, from the repository's root:
+
+```
+make demo    # writes two bytes at the typical corner and reads them back, one line a cycle
+make test    # the Python tests, then signoff run on every configuration
+```
+
+`make demo` took 3.3 CPU-minutes (196 s of user and system time from `/usr/bin/time -v make
+demo`, 3 min 17 s of wall time) on an 8-core machine whose load average stayed between 9.0 and 9.7
+from other simulations. `make test` is the whole sign-off. The CI run of this design took 624
+CPU-minutes, 88.5 minutes on 8 cores (CPU time notes, section "The CI run of this design"). While
+working, one bench can be run at one corner, with its run folders under `build/`:
+
+```
+signoff sim signoff/nyacs.toml access --corner tt
+```
+
 ## Results
 
 Figures from the CI run of this design (`bash .ci/run` on a fresh clone of the commit before the
@@ -148,15 +174,14 @@ so the logic can sample it at the end of the cycle, after PRE has risen.
 
 ## Running it
 
-The project needs ngspice 45, OpenVAF, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest
-and numpy, and the sign-off command `signoff`, which runs the benches at every corner and judges
-each figure against the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
-While rows stand in `signoff/pending` the run ends `SIGNOFF OPEN`.
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
+`signoff/pending` the run ends `SIGNOFF OPEN`.
 
 | command | what it does |
 |---|---|
-| `make demo` | compiles the ferroelectric model, writes two bytes and reads them back at the typical corner, and prints them (about 3.5 CPU-minutes) |
-| `make test` | compiles, runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make demo` | installs the Python packages, compiles the ferroelectric model, writes two bytes and reads them back at the typical corner, and prints a line a cycle |
+| `make test` | installs the Python packages, compiles, runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make plots` | installs matplotlib as well, runs the ferroelectric loop bench and draws its loop |
 | `make benches` | writes the generated benches in `benches/` again |
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |
 | `make gmid` | writes the gm/ID tables in `doc/gmid/` again |
