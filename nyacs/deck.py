@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+MACRO_NETLIST = ROOT / "circuits" / "nyacs.spice"
 LEAVES = [
     "fe_cell", "level_shifter", "trim_shifter", "vddl_ok", "row_decoder", "ref_vi", "col_vi", "trim_dac",
     "sense_latch", "clamp_delay", "bl_io", "ref_io", "ov_ctrl", "ovr_switch", "pre_gate",
@@ -101,7 +102,7 @@ def shifter_nodes():
     """Each pin's level shifter in the macro: the pin, and the net and inner node of its latch that rest
     high while the pin is low."""
     nodes = []
-    for line in (ROOT / "circuits" / "nyacs.spice").read_text().splitlines():
+    for line in MACRO_NETLIST.read_text().splitlines():
         match = SHIFTER.match(line)
         if match:
             kind, instance, pin, outputs = match[1].lower(), match[2].lower(), match[3], match[4].split()
@@ -170,6 +171,8 @@ ROW_DRIVER_OHMS = 300  # the row decoder's WL and PL drivers
 
 def sense_slice(waves, rows, codes, vovr, row=0):
     """The column block alone, its VDDA-level strobes and one row's WL and PL driven from the bench."""
+    codes = cycle.check_codes(codes)
+    cycle.check_row(row)
     lines = ["", "* SUPPLIES", "Vvdda vdda 0 dc {vdd}", "Vvddl vddl 0 dc {vddl}", "", "* STROBES AT VDDA"]
     driven = {"WLE": f"wl{row}", "PLE": f"pl{row}"}
     for name in SLICE_STROBES + ["WLE", "PLE"] + cycle.DATA:

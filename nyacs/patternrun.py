@@ -85,8 +85,13 @@ def main():
     print_figures(run_parts(folder, [8] * 8, "NYACS four patterns, mid-scale trim"))
 
 
-if __name__ == "__main__":
+def cli():
+    # A bad trim code is a ValueError.
     try:
         main()
-    except ngspice.SimulationError as error:
-        sys.exit(f"patterns: {error}")
+    except (ngspice.SimulationError, ValueError, OSError) as error:
+        sys.exit(f"patterns_tt: {error}")
+
+
+if __name__ == "__main__":
+    cli()
