@@ -1,6 +1,6 @@
 """Writes plain ngspice decks around the NYACS macro."""
 
-from . import cycle, ngspice
+from . import cycle, ngspice, threshold
 
 import os
 import re
@@ -142,9 +142,11 @@ def tran(stop_ns, step_ns=2):
 
 def sample_checks(accesses, start_ns=0.0):
     """Control lines that read Q of every checked read and count wrong bits."""
+    # A bit counts as right only at its own rail, so a Q left between the bands is an error.
     lines = [
         "meas tran vddl_level find v(vddl) at=1n",
-        "let threshold = vddl_level / 2",
+        f"let low_band = vddl_level * {threshold.LOW_Q}",
+        f"let high_band = vddl_level * {threshold.HIGH_Q}",
         "let errors = 0",
         "let bits_read = 0",
     ]
@@ -156,7 +158,8 @@ def sample_checks(accesses, start_ns=0.0):
             name = f"q{index}_{column}"
             expected = (access.data >> column) & 1
             lines.append(f"meas tran {name} find v(q{column}) at={at:g}n")
-            lines.append(f"let errors = errors + (({name} gt threshold) ne {expected})")
+            lines.append(f"let errors = errors + ({name} lt high_band)" if expected else
+                         f"let errors = errors + ({name} gt low_band)")
             lines.append(f"let bits_read = bits_read + ({name} gt -100)")
     return lines
 

@@ -140,3 +140,14 @@ def test_power_up_deck_has_no_start_states():
     waves = cycle.stimulus([None])
     lines = deck.macro(waves, [256] * 16, supplies=("pwl(0 0 20n {vdd})", "dc {vddl}"))
     assert not any(line.startswith(".nodeset") for line in lines)
+
+
+# PATTERN CHECKS
+
+def test_a_bit_is_right_only_at_its_own_rail():
+    lines = deck.sample_checks([cycle.Access("read", 0, 0x01)])
+    assert "let low_band = vddl_level * 0.25" in lines and "let high_band = vddl_level * 0.75" in lines
+    # Column 0 expects a 1 and column 1 a 0, so swapped senses fail one of them.
+    assert "let errors = errors + (q0_0 lt high_band)" in lines
+    assert "let errors = errors + (q0_1 gt low_band)" in lines
+    assert not any("meas" in line and "q1_" in line for line in lines)
