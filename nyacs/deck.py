@@ -201,26 +201,22 @@ def sense_slice(waves, rows, codes, vovr, row=0):
     return lines
 
 
-def run_macro(lines, folder, name, expect):
-    """A macro deck, run once more where it failed in a known way, with the second run named in its log.
-
-    KLU's operating point fails on some macro decks where Sparse finds it, so such a deck runs again
-    without KLU. A run that stalls as the latches fire runs again on half the step limit, which has
-    run through every such stall tried. A second failure fails the run.
+def run_macro(lines, folder, name, expect, on_start=None):
+    """A macro deck, run once more on Sparse where KLU found no operating point, with the second run
+    named in its log. KLU's operating point fails on some macro decks where Sparse finds it. Any other
+    failure, a stall among them, fails the run.
     """
     try:
-        figures = ngspice.run(lines, folder, name, expect)
+        figures = ngspice.run(lines, folder, name, expect, on_start=on_start)
         figures["run_again"] = 0
         return figures
     except ngspice.SimulationError as error:
-        if error.no_operating_point:
-            note, again = "operating point failed on KLU, run again on Sparse", without_klu(lines)
-        elif error.stalled:
-            note, again = "stalled, run again on half the step limit", with_step_limit(lines, MOST_STEP_NS / 2)
-        else:
+        if not error.no_operating_point:
             raise
+    note = "operating point failed on KLU, run again on Sparse"
     print(f"{name}: {note}", file=sys.stderr)
-    figures = ngspice.run([lines[0], f"* {note}"] + again[1:], folder, f"{name}_again", expect)
+    again = [lines[0], f"* {note}"] + without_klu(lines)[1:]
+    figures = ngspice.run(again, folder, f"{name}_again", expect, on_start=on_start)
     figures["run_again"] = 1
     return figures
 
@@ -229,14 +225,3 @@ def without_klu(lines):
     if ".option klu" not in lines:
         raise ValueError("the deck does not use KLU")
     return [line for line in lines if line != ".option klu"]
-
-
-def with_step_limit(lines, step_ns):
-    found = [index for index, line in enumerate(lines) if line.startswith(".tran ")]
-    if len(found) != 1:
-        raise ValueError(f"the deck has {len(found)} .tran lines, not one")
-    words = lines[found[0]].split()
-    if len(words) != 5:
-        raise ValueError(f"{lines[found[0]]!r} has no step limit")
-    words[4] = f"{step_ns:g}n"
-    return lines[:found[0]] + [" ".join(words)] + lines[found[0] + 1:]

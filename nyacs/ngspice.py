@@ -24,8 +24,9 @@ class SimulationError(RuntimeError):
         return "op failed" in self.log.lower()
 
 
-def run(lines, folder, name, expect=(), on_line=None):
-    """The figures that the deck echoes. on_line, if given, sees each line of ngspice's output as it comes."""
+def run(lines, folder, name, expect=(), on_line=None, on_start=None):
+    """The figures that the deck echoes. on_line, if given, sees each line of ngspice's output as it comes,
+    and on_start the ngspice process as it starts."""
     folder = Path(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -33,6 +34,8 @@ def run(lines, folder, name, expect=(), on_line=None):
     with open(log, "w") as stream:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True, errors="replace")
+        if on_start:
+            on_start(process)
         # A failure while reading must not leave ngspice blocked on a full pipe.
         try:
             for line in process.stdout:

@@ -2,6 +2,7 @@
 
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -43,26 +44,64 @@ def part_lines(part, codes, title):
     return lines + ["", ".control", "save " + " ".join(save), "run", *body, ".endc", ".end"]
 
 
-def run_part(folder, part, codes, title):
+class Parts:
+    """The ngspice processes of the parts, so that the others stop once one part has failed."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.processes = []
+        self.failed = None
+
+    def started(self, process):
+        with self.lock:
+            self.processes.append(process)
+            if self.failed is not None:
+                process.kill()
+
+    def fail(self, part):
+        with self.lock:
+            if self.failed is None:
+                self.failed = part
+            for process in self.processes:
+                if process.poll() is None:
+                    process.kill()
+
+
+def run_part(folder, part, codes, title, on_start=None):
     folder = Path(folder) / f"part{part}"
     folder.mkdir(parents=True, exist_ok=True)
-    return deck.run_macro(part_lines(part, codes, title), folder, "patterns", FIGURES)
+    return deck.run_macro(part_lines(part, codes, title), folder, "patterns", FIGURES, on_start=on_start)
 
 
 def run_parts(folder, codes, title):
-    """Every part side by side, each in its own folder on one ngspice thread; the summed figures."""
+    """Every part side by side, each in its own folder on one ngspice thread; the summed figures.
+
+    A part that fails leaves the run without its bits, so the other parts are stopped at once.
+    """
     parts = range(len(cycle.PATTERNS))
+    running = Parts()
+
+    def attempt(part):
+        try:
+            return run_part(folder, part, codes, title, on_start=running.started)
+        except ngspice.SimulationError:
+            running.fail(part)
+            raise
+
     with ThreadPoolExecutor(max_workers=len(parts)) as pool:
-        futures = [pool.submit(run_part, folder, part, codes, title) for part in parts]
+        futures = [pool.submit(attempt, part) for part in parts]
         results = []
-        failures = []
+        failures = {}
         for part, future in zip(parts, futures):
             try:
                 results.append(future.result())
             except ngspice.SimulationError as error:
-                failures.append(f"part {part}: {error}")
+                failures[part] = error
     if failures:
-        raise ngspice.SimulationError("; ".join(failures))
+        first = running.failed
+        stopped = sorted(part for part in failures if part != first)
+        note = f" (parts {', '.join(map(str, stopped))} stopped with it)" if stopped else ""
+        raise ngspice.SimulationError(f"part {first}: {failures[first]}{note}")
     for part, figures in zip(parts, results):
         print(f"errors_part{part} = {figures['errors']:g}")
         print(f"bits_read_part{part} = {figures['bits_read']:g}")
@@ -71,7 +110,7 @@ def run_parts(folder, codes, title):
         "bits_read": sum(figures["bits_read"] for figures in results),
         "clock_mhz": min(figures["clock_mhz"] for figures in results),
         "run_temp_c": results[0]["run_temp_c"],
-        "parts_run_again": sum(figures.get("run_again", 0) for figures in results),
+        "parts_run_again": sum(figures["run_again"] for figures in results),
     }
 
 

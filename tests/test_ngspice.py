@@ -106,3 +106,12 @@ def test_failure_while_reading_stops_ngspice(monkeypatch, tmp_path):
     with pytest.raises(ValueError, match="vdda_level"):
         ngspice.run(["title", ".end"], tmp_path, "deck", EXPECT, on_line=refuse)
     assert started[0].killed
+
+
+def test_started_process_is_handed_on_and_a_failed_run_keeps_its_log(monkeypatch, tmp_path):
+    started = fake_ngspice(monkeypatch, f"{STALL}\nerrors = 0\n")
+    seen = []
+    with pytest.raises(ngspice.SimulationError) as failure:
+        ngspice.run(["title", ".end"], tmp_path, "deck", ["errors"], on_start=seen.append)
+    assert seen == started and len(seen) == 1
+    assert failure.value.stalled and STALL in failure.value.log

@@ -40,7 +40,7 @@ def test_part_writes_then_reads_its_pattern_from_its_start_array(monkeypatch):
 # SUMS OVER THE PARTS
 
 def fake_parts(monkeypatch, figures):
-    def run_part(folder, part, codes, title):
+    def run_part(folder, part, codes, title, on_start=None):
         if isinstance(figures[part], Exception):
             raise figures[part]
         return dict(figures[part])
@@ -68,6 +68,32 @@ def test_a_failed_part_fails_the_run(monkeypatch, tmp_path):
         patternrun.run_parts(tmp_path, [8] * 8, "title")
 
 
+class Process:
+    def __init__(self, running=True):
+        self.running = running
+        self.killed = False
+
+    def poll(self):
+        return None if self.running else 0
+
+    def kill(self):
+        self.killed = True
+        self.running = False
+
+
+def test_a_failed_part_stops_the_others_and_any_started_later():
+    running = patternrun.Parts()
+    first, done = Process(), Process(running=False)
+    running.started(first)
+    running.started(done)
+    running.fail(2)
+    later = Process()
+    running.started(later)
+    running.fail(0)  # a part stopped by the first failure does not become the cause
+    assert first.killed and later.killed and not done.killed
+    assert running.failed == 2
+
+
 # SECOND RUNS OF A MACRO DECK
 
 DECK = ["title", ".option klu", ".tran 2n 100n 0 0.3n", ".end"]
@@ -76,7 +102,7 @@ DECK = ["title", ".option klu", ".tran 2n 100n 0 0.3n", ".end"]
 def fake_ngspice(monkeypatch, outcomes):
     decks = []
 
-    def run(lines, folder, name, expect=()):
+    def run(lines, folder, name, expect=(), on_start=None):
         decks.append((name, list(lines)))
         outcome = outcomes[len(decks) - 1]
         if isinstance(outcome, Exception):
@@ -94,18 +120,14 @@ def test_operating_point_failure_runs_again_on_sparse(monkeypatch, tmp_path):
     assert decks[1][0] == "run_again" and "Sparse" in decks[1][1][1]
 
 
-def test_stall_runs_again_on_half_the_step(monkeypatch, tmp_path):
-    decks = fake_ngspice(monkeypatch, [ngspice.SimulationError("x", STALL), {"errors": 0}])
-    deck.run_macro(DECK, tmp_path, "run", ["errors"])
-    assert ".tran 2n 100n 0 0.15n" in decks[1][1]
-
-
-def test_a_second_failure_or_another_error_fails(monkeypatch, tmp_path):
-    fake_ngspice(monkeypatch, [ngspice.SimulationError("x", STALL), ngspice.SimulationError("again", STALL)])
-    with pytest.raises(ngspice.SimulationError, match="again"):
+def test_a_stall_or_a_second_failure_fails(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, [ngspice.SimulationError("stalled", STALL)])
+    with pytest.raises(ngspice.SimulationError, match="stalled"):
         deck.run_macro(DECK, tmp_path, "run", ["errors"])
-    fake_ngspice(monkeypatch, [ngspice.SimulationError("no figure errors", "errors missing")])
-    with pytest.raises(ngspice.SimulationError, match="no figure"):
+    assert len(decks) == 1
+    fake_ngspice(monkeypatch, [ngspice.SimulationError("x", NO_OPERATING_POINT),
+                               ngspice.SimulationError("again", NO_OPERATING_POINT)])
+    with pytest.raises(ngspice.SimulationError, match="again"):
         deck.run_macro(DECK, tmp_path, "run", ["errors"])
 
 
@@ -115,11 +137,11 @@ def test_first_run_that_passes_is_not_run_again(monkeypatch, tmp_path):
     assert len(decks) == 1
 
 
-def test_step_limit_needs_one_tran_line_with_a_limit():
-    with pytest.raises(ValueError, match="no step limit"):
-        deck.with_step_limit(["title", ".tran 2n 100n", ".end"], 0.15)
-    with pytest.raises(ValueError, match="2 .tran"):
-        deck.with_step_limit(["title", ".tran 2n 100n 0 1n", ".tran 2n 100n 0 1n"], 0.15)
+def test_stall_and_operating_point_failure_are_told_apart():
+    assert ngspice.SimulationError("x", STALL).stalled
+    assert not ngspice.SimulationError("x", STALL).no_operating_point
+    assert ngspice.SimulationError("x", NO_OPERATING_POINT).no_operating_point
+    assert not ngspice.SimulationError("x", NO_OPERATING_POINT).stalled
 
 
 # LEVEL SHIFTER START STATES
