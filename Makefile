@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PIP := PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all build packages plot-packages benches test pytest signoff demo plots gmid untrim clean
+.PHONY: all build packages plot-packages benches test pytest signoff demo plots gmid untrim corners clean
 
 all: build
 
@@ -55,6 +55,10 @@ build/sim/fe_loop-tt/fe_loop.txt: benches/fe_loop.sp build/osdi/fecap.osdi
 
 gmid: packages
 	$(PYTHON) scripts/gmid.py
+
+# Each block's shortest bench at the crossed corners, outside CI.
+corners: build
+	$(PYTHON) scripts/crossed_corners.py
 
 # The untrimmed patterns at every corner, outside CI: the typical pattern bench at each corner.
 untrim: build

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+"""Runs each block's shortest bench once at the crossed corners, outside sign-off's locked corners."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = ROOT / "build" / "corners"
+
+# Slow transistors against fast passives, fast and hot at the low supplies, and fast transistors
+# against slow passives. Slow, cold and low supplies together is the locked corner ss_cold.
+CORNERS = {
+    "ss_cold_passives_bcs": dict(process="ss", vdd=3.0, temp=-20, passives="bcs", vddl=1.08),
+    "ff_hot_low_supply": dict(process="ff", vdd=3.0, temp=85, passives="bcs", vddl=1.08),
+    "ff_hot_passives_wcs": dict(process="ff", vdd=3.6, temp=85, passives="wcs", vddl=1.32),
+}
+MACRO_BENCHES = ["access", "decoder", "powerup"]
+BLOCK_BENCHES = ["level_shifter", "trim_shifter", "vddl_ok", "array_read"]
+SUPPLIED = re.compile(r"^\s*\.(temp|lib)\b|^\s*\.param\s+vdd\b", re.IGNORECASE)
+
+
+def block_deck(name):
+    """The block bench without its own temperature, supply and models, which the corner supplies."""
+    text = (ROOT / "benches" / "blocks" / f"{name}.sp").read_text()
+    return "\n".join(line for line in text.splitlines() if not SUPPLIED.match(line)) + "\n"
+
+
+def configuration():
+    lines = ['include = "signoff/nyacs.toml"', 'name = "crossed"', ""]
+    for name, corner in CORNERS.items():
+        lines += ["[[corner]]", f'name = "{name}"', f'process = "{corner["process"]}"', f"vdd = {corner['vdd']}",
+                  f"temp = {corner['temp']}"]
+        lines += [f'{part} = "{corner["passives"]}"' for part in ("res", "cap", "hbt")]
+        lines += [f"params = {{vddl = {corner['vddl']}}}", ""]
+    for name in BLOCK_BENCHES:
+        lines += ["[[bench]]", f'name = "block_{name}"', f'deck = "build/corners/{name}.sp"', "minutes = 20", ""]
+    return "\n".join(lines)
+
+
+def main():
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    for name in BLOCK_BENCHES:
+        (FOLDER / f"{name}.sp").write_text(block_deck(name))
+    config = FOLDER / "crossed.toml"
+    config.write_text(configuration())
+    benches = MACRO_BENCHES + [f"block_{name}" for name in BLOCK_BENCHES]
+    failed = []
+    for corner in CORNERS:
+        for bench in benches:
+            print(f"== {bench} at {corner}", flush=True)
+            done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner],
+                                  cwd=ROOT, stdin=subprocess.DEVNULL)
+            if done.returncode != 0:
+                failed.append(f"{bench} at {corner}")
+    if failed:
+        sys.exit("crossed corners: no result from " + ", ".join(failed))
+
+
+if __name__ == "__main__":
+    main()
