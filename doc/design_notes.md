@@ -272,8 +272,14 @@ trim read at ff_hot failed the same way. That deck found its operating point on 
 KLU, and with rshunt at 1e10 in place of 1e12. gmin and source stepping with 30 or 100 steps, a gmin
 of 1e-11 and plain Newton first all failed on KLU. KLU's factorisation takes part in the failure,
 and as a stronger shunt also helps, a weakly held node may take part too. The shunt is not changed,
-because 100 times the leakage on every node would move the benches' figures. A run once more on
-Sparse where KLU's operating point fails is built on the branch, not here.
+because 100 times the leakage on every node would move the benches' figures.
+
+The macro decks now state the start of every level shifter's latch (`.nodeset` on its OUTB net and
+inner node, from its pin's level at time zero), and a deck whose operating point still fails on KLU
+runs once more on Sparse, which its log and the bench's error output name. With the start states
+the access bench at tt gave the same t_access_ns (23.2624 ns, single signoff sim runs before and
+after). In a single run of the trimmed pattern bench at sf_cold, the first of its four parts still
+found no operating point on KLU, and Sparse found one.
 
 ## A write against a held latch stopped the run
 The pattern runs first read one pattern and wrote the next in the same cycle, with WE overpowering
@@ -341,6 +347,15 @@ supply bench (six reads at tt, a plain deck that runs once) stopped at 529 ns un
 rule, as the latches of its sixth read fired, and ran through with Gear, so on the branch it uses
 Gear; the other plain decks keep the trapezoidal rule, under which they run through at every corner.
 The CI run of that branch is in the CPU notes.
+
+The pattern runs of this design now run in four parts of 32 cycles. In a single run of the trimmed
+pattern bench at sf_cold (codes 14 and 15, schematic) every part stalled on the 0.3 ns step limit,
+at 33.3 ns (part 3), 232.3 ns (part 1), 431.3 ns (part 0, after its operating point on Sparse) and
+729.8 ns (part 2), each 32.3 to 33.5 ns into a cycle, as the latches fire. Runs again on a 0.15 ns
+limit got past those points and were still running after 14 to 18 CPU-minutes, when they were
+stopped, so whether they reach the end is not known. At about 1.5 times a part's CPU time such
+reruns do not fit in CI, so a part that stalls now fails its run at once and stops the other parts.
+The typical pattern bench ran its four parts at tt without a stall (512 bits, none wrong).
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
