@@ -125,6 +125,16 @@ def shifter_nodeset(waves):
     return [".nodeset " + " ".join(guesses[index:index + 6]) for index in range(0, len(guesses), 6)]
 
 
+def hold_start(inside):
+    """Every output hold latch stated at Q = 0 (HN high, HP low) before the first read, so a search never
+    mixes the histories that an operating point would pick for each latch. inside is the column
+    block's instance path."""
+    levels = []
+    for column in range(8):
+        levels += [f"v({inside}xlatch{column}.hn)={{vddl}}", f"v({inside}xlatch{column}.hp)=0"]
+    return ["", "* HOLD LATCH START, Q AT 0", ".ic " + " ".join(levels[:8]), ".ic " + " ".join(levels[8:])]
+
+
 def tran(stop_ns, step_ns=2):
     # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V), so every node has a DC path.
     # noopiter goes straight to gmin stepping. The plain Newton start never converged on these

@@ -54,6 +54,7 @@ class Slice:
                 steps.append(f"{edge:g}n {levels[index - 1]:.5f} {edge + 1:g}n {level:.5f}")
             source = "pwl(" + " ".join(steps) + ")"
         lines += deck.sense_slice(waves, ROWS, codes, source)
+        lines += deck.hold_start("xcols.")
         if start_levels:
             lines += ["", "* START LEVELS", ".ic " + " ".join(f"v({node})={level}" for node, level in start_levels.items())]
         lines += deck.tran(start + STOP_NS, 1)

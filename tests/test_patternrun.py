@@ -173,3 +173,11 @@ def test_a_bit_is_right_only_at_its_own_rail():
     assert "let errors = errors + (q0_0 lt high_band)" in lines
     assert "let errors = errors + (q0_1 gt low_band)" in lines
     assert not any("meas" in line and "q1_" in line for line in lines)
+
+
+def test_every_hold_latch_starts_at_q_zero():
+    lines = " ".join(deck.hold_start("xcols."))
+    for column in range(8):
+        assert f"v(xcols.xlatch{column}.hn)={{vddl}}" in lines
+        assert f"v(xcols.xlatch{column}.hp)=0" in lines
+    assert lines.count("v(") == 16
