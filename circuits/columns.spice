@@ -40,14 +40,15 @@ Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN TB0_0 TB0_1 TB0_2 TB0_3 TB1_0
 
 * LATCHES
 Xclampd CLAMP CLAMPD VDDA VSS clamp_delay
-Xlatch0 SENP0 CLAMP CLAMPD LEN WE D0 DATA0 Q0 NB VDDA VDDL VSS sense_latch
-Xlatch1 SENP1 CLAMP CLAMPD LEN WE D1 DATA1 Q1 NB VDDA VDDL VSS sense_latch
-Xlatch2 SENP2 CLAMP CLAMPD LEN WE D2 DATA2 Q2 NB VDDA VDDL VSS sense_latch
-Xlatch3 SENP3 CLAMP CLAMPD LEN WE D3 DATA3 Q3 NB VDDA VDDL VSS sense_latch
-Xlatch4 SENP4 CLAMP CLAMPD LEN WE D4 DATA4 Q4 NB VDDA VDDL VSS sense_latch
-Xlatch5 SENP5 CLAMP CLAMPD LEN WE D5 DATA5 Q5 NB VDDA VDDL VSS sense_latch
-Xlatch6 SENP6 CLAMP CLAMPD LEN WE D6 DATA6 Q6 NB VDDA VDDL VSS sense_latch
-Xlatch7 SENP7 CLAMP CLAMPD LEN WE D7 DATA7 Q7 NB VDDA VDDL VSS sense_latch
+Xhold LEN LENH KEEP VDDA VSS hold_delay
+Xlatch0 SENP0 CLAMP CLAMPD LEN LENH KEEP WE D0 DATA0 Q0 NB VDDA VDDL VSS sense_latch
+Xlatch1 SENP1 CLAMP CLAMPD LEN LENH KEEP WE D1 DATA1 Q1 NB VDDA VDDL VSS sense_latch
+Xlatch2 SENP2 CLAMP CLAMPD LEN LENH KEEP WE D2 DATA2 Q2 NB VDDA VDDL VSS sense_latch
+Xlatch3 SENP3 CLAMP CLAMPD LEN LENH KEEP WE D3 DATA3 Q3 NB VDDA VDDL VSS sense_latch
+Xlatch4 SENP4 CLAMP CLAMPD LEN LENH KEEP WE D4 DATA4 Q4 NB VDDA VDDL VSS sense_latch
+Xlatch5 SENP5 CLAMP CLAMPD LEN LENH KEEP WE D5 DATA5 Q5 NB VDDA VDDL VSS sense_latch
+Xlatch6 SENP6 CLAMP CLAMPD LEN LENH KEEP WE D6 DATA6 Q6 NB VDDA VDDL VSS sense_latch
+Xlatch7 SENP7 CLAMP CLAMPD LEN LENH KEEP WE D7 DATA7 Q7 NB VDDA VDDL VSS sense_latch
 
 * STROBE WIRES
 * Each strobe crosses ten columns, about 100 um at 0.2 fF/um
@@ -57,6 +58,8 @@ Cwire_clampd CLAMPD VSS 20f
 Cwire_refs REFS VSS 20f
 Cwire_sen SEN VSS 20f
 Cwire_len LEN VSS 20f
+Cwire_lenh LENH VSS 20f
+Cwire_keep KEEP VSS 20f
 Cwire_wb WB VSS 20f
 Cwire_we WE VSS 20f
 Cwire_ovb OVB VSS 20f

@@ -1,4 +1,4 @@
-.subckt sense_latch SENP CLAMP CLAMPD LEN WE D DATA Q NB VDDA VDDL VSS
+.subckt sense_latch SENP CLAMP CLAMPD LEN LENH KEEP WE D DATA Q NB VDDA VDDL VSS
 
 * CLAMP LEVEL
 * A replica of one reference half at 2.4 times its width and current puts M on the level of the PC
@@ -50,12 +50,17 @@ XW0 DATA WE W0 VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XD0 W0 DB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; a 0 pulls DATA low
 
 * HOLD LATCH
-* Each side has its own LEN switch next to the LV node. While CLAMP holds SENP and DATA at the same
-* level, a shared tail would join HN to HP and flip Q between loads.
-XHTN HN LEN SN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Each side has its own LENH switch next to the LV node. While CLAMP holds SENP and DATA at the same
+* level, a shared tail would join HN to HP and flip Q between loads. LENH closes the switches about
+* 2 ns after LEN, once the latch has resolved, so the state that the last read left in HN and HP
+* never reaches a deciding node. Until then KEEP holds the nodes below the switches at ground, so
+* the input devices load SENP and DATA alike and no node floats below ground as a sense node falls.
+XHTN HN LENH SN VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHN SN DATA VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; sets after a 1
-XHTP HP LEN SP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XHKN SN KEEP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; holds SN as DATA falls
+XHTP HP LENH SP VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XHP SP SENP VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; resets after a 0
+XHKP SP KEEP VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matched to XHKN
 XQ1 HN HP VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; long, loses to the HV stacks
 XQ2 HN HP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 XQ3 HP HN VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u

@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = [
     "fe_cell", "level_shifter", "trim_shifter", "vddl_ok", "row_decoder", "ref_vi", "col_vi", "trim_dac",
-    "sense_latch", "clamp_delay", "bl_io", "ref_io", "ov_ctrl", "ovr_switch", "pre_gate",
+    "sense_latch", "clamp_delay", "hold_delay", "bl_io", "ref_io", "ov_ctrl", "ovr_switch", "pre_gate",
 ]
 PARENTS = ["fe_array", "sense_core", "columns", "nyacs"]  # included by every deck, in this order
 Q_LOAD_FF = 10  # standard-cell input and wire on each Q
