@@ -32,7 +32,7 @@ the sense path's offset.
                  +--------------+-------------------------------------------+
                                 | SENP[7:0]
                  +--------------v-------------------------------+
-                 | sense_latch x 8: clamp, latch, write, hold   |--> Q[7:0] 1.2 V
+                 | sense_latch x 8, clamp_delay, hold_delay     |--> Q[7:0] 1.2 V
                  +----------------------------------------------+
 ```
 
@@ -52,8 +52,8 @@ marked pending stands in `signoff/pending` with its reason.
 | threshold error after trim | at most 25 mV | 4.3 to 13.6 mV (tt, ff_hot), 8.7 to 26.2 mV (ss_cold) | 18 samples that finished, the others stop on crossed decisions | pending |
 | threshold error before trim | printed | 4.0 to 23.7 mV | same samples | stretch |
 | Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | every sample read (29 of 40 when counted) | pending while samples stop |
-| threshold shift with the read's history (own row) | at most 2 mV | 10.9 mV (tt), 17.1 mV (ss_cold), single runs | tt, ss_cold | pending |
-| read access, WL rise to Q | at most 30 ns | 23.19 to 23.58 ns | five corners | met |
+| threshold shift with the read's history (own row) | at most 2 mV | 8.33 mV (tt), 12.67 mV (ss_cold), from the cold starts; 0.19 mV (tt) and -1.84 mV (ss_cold) after a read of the opposite data, single runs | tt, ss_cold | pending |
+| read access, WL rise to Q | at most 30 ns | 25.08 to 26.14 ns, single runs | five corners | met |
 | VDDA current, continuous 10 MHz reads | at most 250 uA | 166.3 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
 | data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | samples that finish | pending |
@@ -72,14 +72,10 @@ settled, and the converter gates join the lines after the reference short. Vref 
 of the midpoint in every threshold sample read, and in the samples that finished the trimmed
 threshold sat 4.3 to 13.6 mV from the midpoint at tt and ff_hot (26.2 mV in one ss_cold sample).
 Several problems stay open, each described in `doc/design_notes.md`:
-- The threshold still shifts by 11 to 17 mV with the data of the previous read, because the hold
-  latch, joined at LEN, kicks a sense node from its last state. On the branch `sense-hold-delay` the
-  hold latch loads about 3 ns later and the command benches use Gear integration. There the shift
-  after a read of the opposite data is 0.06 mV (tt) and 0.16 mV (ss_cold), and the threshold bench
-  meets the trimmed-threshold, forcing and Vref rows in all 40 samples, 4.18 to 24.57 mV after trim
-  (CI run of the branch, schematic). Cold starts of the bias lines still miss the history row there
-  (2.11 mV at tt, 20.06 mV at ss_cold). The branch's CI run took 125.4 minutes on 8 cores, over
-  the 120 minutes that CI may take, so it is not in this design.
+- The threshold moves with the start level of the bias lines. From cold starts at 0 V and at VDDA
+  it sits 8.33 mV (tt) and 12.67 mV (ss_cold) from its level after a read (history bench, single
+  runs, schematic). The hold latch now loads about 2 ns after LEN, once the latch has resolved, so
+  a read of the opposite data moves it by only 0.19 mV (tt) and -1.84 mV (ss_cold).
 - Columns decide on each other's data near their flips, so some threshold samples stop where a
   column's decisions cross over by 8 to 11 mV, more than the search's 4 mV resolution, and the trim
   at ss and ss_cold gives unequal codes.
@@ -109,7 +105,7 @@ no figure is from an extracted netlist, and no model exists yet.
 | WLE, PLE | VDDL | wordline and plateline enables of the addressed row |
 | REFS | VDDL | shorts RBL and RBLB to make Vref |
 | SEN | VDDL | joins the converter gates to their lines and turns the converters and trim DACs on |
-| LEN | VDDL | latch enable, loads the output hold latch |
+| LEN | VDDL | latch enable, and the output hold latch loads about 2 ns later |
 | WB | VDDL | writeback of the latched data to the bitlines |
 | WE | VDDL | forces the latches from D in a write |
 | OVREF | VDDL | joins all ten bitlines inside the REFS window and lets go before SEN (trim read) |
@@ -136,7 +132,7 @@ strobes come from the logic at 1.2 V.
 | 18 | REFS on | same | | REFS on |
 | 20 | SEN on | | SEN on | SEN on |
 | 28 | CLAMP off | same, WE on | CLAMP off | CLAMP off |
-| 31 | LEN on, Q valid from about 33 | LEN on | LEN on | LEN on |
+| 31 | LEN on, Q valid from about 35 | LEN on | LEN on | LEN on |
 | 37 | SEN, REFS off, WB on | WE, REFS off, WB on | as read | as read |
 | 60 | PLE off | same | same | same |
 | 74 | LEN off | same | same | same |

@@ -124,29 +124,64 @@ shifter gates. One attempt:
   absent rose from 0.07 uA to 1.08 uA. Not kept.
 The next attempt needs hysteresis that holds through the buffer, so that OK switches once.
 
-## The threshold follows the last read (open)
+## The threshold followed the last read
 The threshold after a read decided as 0 sat 10.9 mV (tt) and 17.1 mV (ss_cold) below the threshold
-after a read decided as 1 (history bench). A threshold search with every cell of the read row at 1,
-against one with every cell at 0, moved the flip by 3.8 mV at tt, so the written-back cell carried
-only part of it. The saved waveforms of a read after a read of each kind showed the sense nodes, the
-clamp level and the bias lines within 6 mV of each other before CLAMP let go, and the hold latch in
-opposite states. Its input switches closed at LEN, so the side that the last Q had left high could
-charge the drain of its input device, whose gate is a sense node, while the latch was still
-deciding. An experiment confirmed it: with an ideal source closing those switches 3 ns after LEN,
-the shift fell to 0.17 mV at tt, and with the same kind of source closing them at LEN it stayed at
-12.9 mV. On the branch `sense-hold-delay` the switches close at LENH, which a new leaf (hold_delay)
-raises about 3 ns after LEN and drops within 0.6 ns of it. There, in single runs of the history
-bench, a read after a read decided as 0 moved the threshold by 1.21 mV (tt) and 0.06 mV (ss_cold). Q
-follows about 3 ns later, and the access bench gave 25.6 to 27.1 ns at the five corners (single
-signoff sim runs, schematic), against 30 ns. The margins stayed at 392 to 413 mV. In a signoff sim
-run of the threshold bench on that branch, the 34 samples that finished before it was stopped (tt,
-ss_cold, ff_hot and sf_cold, and two at fs_hot) took no crossing and gave trimmed errors of 4.4 to
-25.00 mV, the largest at ss_cold, and Vref within -1.36 to 2.38 mV of the midpoint. The delay is not
-in this design, because the pattern runs on that branch stall far more often (see below). Later, on
-the same branch with Gear integration and with the history bench's previous read on another row (see
-"A row read again sits about 10 mV lower"), single signoff sim runs of the history bench gave 0.06
-mV (tt) and 0.16 mV (ss_cold) after a read decided as 0, but the cold starts still miss the row (see
-"Cold starts of the bias lines").
+after a read decided as 1 (history bench). The saved waveforms of a read after a read of each kind
+showed the sense nodes, the clamp level and the bias lines within 6 mV of each other before CLAMP let
+go, and the hold latch in opposite states. Its input switches closed at LEN, so the side that the
+last Q had left high charged the drain of its input device, whose gate is a sense node, while the
+latch was still deciding. With an ideal source closing those switches 3 ns after LEN the shift fell
+to 0.17 mV at tt, and with the same source closing them at LEN it stayed at 12.9 mV.
+
+The switches now close at LENH, from a leaf of its own (hold_delay):
+- A starved inverter (NMOS 0.5 um by 2.5 um into a 12.6 fF MIM capacitor) delays the rise. On the
+  leaf alone with its load, LENH rises 1.62 (sf_cold), 1.95 (ff_hot), 1.99 (tt), 2.11 (ss_cold) and
+  2.54 ns (fs_hot) after LEN and falls 0.18 to 0.25 ns after it.
+- KEEP holds the node below each switch at ground through a 0.5 um keeper until LENH, so both input
+  devices load their sense nodes alike and that node cannot float. On the branch's variant it had no
+  keeper and floated 0.12 to 0.26 V below ground as the sense node fell.
+- LENH and KEEP come from two NOR gates, each of which waits for the other's output two inverters
+  on, so a switch never closes while its keeper is on. They are 0.08 to 0.23 ns apart at both edges.
+
+In the first version LENH fell 0.75 ns after LEN, and in a read at tt (access bench) HN dipped from
+1.2 V to 1.03 V as CLAMP began to move the sense nodes while LENH was still at 1.8 V. The reset
+device of the slow node was widened from 1 um to 4 um and the NOR's pull-down from 1 um to 3 um.
+
+We saved SENP, DATA, the hold latch nodes, LENH, KEEP and the slow node in the access bench at tt
+(second read, columns 0 and 1, schematic). The level-shifted LEN crosses half supply at 32.14 ns,
+and SENP and DATA are at the rails by 32.8 ns. KEEP falls at 33.97 ns, LENH rises at 34.40 ns, and
+Q crosses half supply at 34.45 to 34.73 ns. SN and SP stay within 10 mV of ground while the latch
+decides. They dip to -0.08 V and -0.10 V at 34.1 ns, between KEEP and LENH, through the keeper's own
+overlap, after the decision. At the end of the cycle LENH is below 20 mV by 75.75 ns, before the
+level-shifted CLAMP starts to rise at about 76 ns. In threshold reads near the flip at ss_cold
+(history bench), after a read decided as 1 and as 0, the latch had resolved by 32.5 ns, about 1 ns
+before LENH, and SN and SP stayed within 20 mV of ground until LENH in both histories. The clamp
+level before the release sat 13 mV higher after a read decided as 0 (0.683 V against 0.670 V).
+
+Single signoff sim runs (schematic) gave these figures:
+
+| bench | corner | figure | value |
+|---|---|---|---|
+| history | tt | after_zeros_shift_mv | 0.19 mV |
+| history | ss_cold | after_zeros_shift_mv | -1.84 mV |
+| access | tt | t_access_ns, errors | 25.44 ns, 0 |
+| access | ss_cold | t_access_ns, errors | 25.88 ns, 0 |
+| access | ff_hot | t_access_ns, errors | 25.36 ns, 0 |
+| access | sf_cold | t_access_ns, errors | 25.08 ns, 0 |
+| access | fs_hot | t_access_ns, errors | 26.14 ns, 0 |
+
+The design before the delay gave 23.19 to 23.58 ns in the same runs, so access grows by 1.85 ns
+(sf_cold) to 2.82 ns (fs_hot). The cold starts of the history bench still miss the row, at 8.33 and
+7.32 mV (tt) and 3.33 and -12.67 mV (ss_cold), see "Cold starts of the bias lines". Three of 43
+slice reads at tt and one of 41 at ss_cold stalled and were run again, all in the cold starts. The
+three at tt stopped at 31.21 ns, as the latches began to fire with LEN at 0.89 V, while KEEP still
+held SN and SP within 2 mV of ground. The one at ss_cold stopped at 5.29 ns, with the bias lines
+starting from VDDA. The access bench at sf_cold read every bit right with a 0.15 ns step limit
+(25.10 ns) and with the deck's 0.3 ns (25.08 ns), but with 0.5 ns it stopped with "timestep too
+small" at 32.86 ns in its first read. There the level-shifted LEN had reached only 0.49 V and the
+hold latch nodes sat at ground. The design before the delay read 8 bits wrong in the same deck with
+0.5 ns and did not stop. So the decision still depends on the step (see "Stalls as the latches
+fire").
 
 ## Cold starts of the bias lines (open)
 The history bench starts two runs with PG, PC and TG at 0 V and at VDDA. In the CI run of the branch
@@ -314,7 +349,8 @@ and read them:
 - Three slice reads at tt (Gear) stopped at 31.95, 33.50 and 33.50 ns, as the latches fired or as
   LENH rose. In each, the node between a hold latch's LENH switch and its input device floated 0.12
   to 0.26 V below ground: the input device's gate, a sense node, falls as the latch fires while LENH
-  still holds the switch off, and its overlap pulls the node down.
+  still holds the switch off, and its overlap pulls the node down. In this design a keeper holds
+  that node at ground until LENH.
 - A trim read at sf_cold (Gear, 2 ns limit) stopped at 32.41 ns, when in one 0.14 ns step the
   latches' LENB fell from 2.2 to 0.5 V and their PMOS tails rose from 1.3 to 2.9 V. With a 0.3 ns
   limit it stopped at 32.42 ns. With breakpoints every 0.04 ns from 31 to 34 ns it ran through.
