@@ -36,18 +36,18 @@ Xshort RBL RBLB REFS VDDA VSS ref_io
 Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1 TB1_2 TB1_3
 + TB2_0 TB2_1 TB2_2 TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1 TB5_2 TB5_3
 + TB6_0 TB6_1 TB6_2 TB6_3 TB7_0 TB7_1 TB7_2 TB7_3 SENP0 SENP1 SENP2 SENP3 SENP4 SENP5 SENP6 SENP7
-+ NB VDDA VSS sense_core
++ NB NC VDDA VSS sense_core
 
 * LATCHES
 Xclampd CLAMP CLAMPD VDDA VSS clamp_delay
-Xlatch0 SENP0 CLAMP CLAMPD LEN WE D0 DATA0 Q0 NB VDDA VDDL VSS sense_latch
-Xlatch1 SENP1 CLAMP CLAMPD LEN WE D1 DATA1 Q1 NB VDDA VDDL VSS sense_latch
-Xlatch2 SENP2 CLAMP CLAMPD LEN WE D2 DATA2 Q2 NB VDDA VDDL VSS sense_latch
-Xlatch3 SENP3 CLAMP CLAMPD LEN WE D3 DATA3 Q3 NB VDDA VDDL VSS sense_latch
-Xlatch4 SENP4 CLAMP CLAMPD LEN WE D4 DATA4 Q4 NB VDDA VDDL VSS sense_latch
-Xlatch5 SENP5 CLAMP CLAMPD LEN WE D5 DATA5 Q5 NB VDDA VDDL VSS sense_latch
-Xlatch6 SENP6 CLAMP CLAMPD LEN WE D6 DATA6 Q6 NB VDDA VDDL VSS sense_latch
-Xlatch7 SENP7 CLAMP CLAMPD LEN WE D7 DATA7 Q7 NB VDDA VDDL VSS sense_latch
+Xlatch0 SENP0 CLAMP CLAMPD LEN WE D0 DATA0 Q0 NC VDDA VDDL VSS sense_latch
+Xlatch1 SENP1 CLAMP CLAMPD LEN WE D1 DATA1 Q1 NC VDDA VDDL VSS sense_latch
+Xlatch2 SENP2 CLAMP CLAMPD LEN WE D2 DATA2 Q2 NC VDDA VDDL VSS sense_latch
+Xlatch3 SENP3 CLAMP CLAMPD LEN WE D3 DATA3 Q3 NC VDDA VDDL VSS sense_latch
+Xlatch4 SENP4 CLAMP CLAMPD LEN WE D4 DATA4 Q4 NC VDDA VDDL VSS sense_latch
+Xlatch5 SENP5 CLAMP CLAMPD LEN WE D5 DATA5 Q5 NC VDDA VDDL VSS sense_latch
+Xlatch6 SENP6 CLAMP CLAMPD LEN WE D6 DATA6 Q6 NC VDDA VDDL VSS sense_latch
+Xlatch7 SENP7 CLAMP CLAMPD LEN WE D7 DATA7 Q7 NC VDDA VDDL VSS sense_latch
 
 * STROBE WIRES
 * Each strobe crosses ten columns, about 100 um at 0.2 fF/um

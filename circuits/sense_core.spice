@@ -1,7 +1,7 @@
 .subckt sense_core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1
 + TB1_2 TB1_3 TB2_0 TB2_1 TB2_2 TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1
 + TB5_2 TB5_3 TB6_0 TB6_1 TB6_2 TB6_3 TB7_0 TB7_1 TB7_2 TB7_3 SENP0 SENP1 SENP2 SENP3 SENP4 SENP5
-+ SENP6 SENP7 NB VDDA VSS
++ SENP6 SENP7 NB NC VDDA VSS
 
 * REFERENCE
 Xref RBL RBLB SEN SENB NB G8 G9 PG PC VDDA VSS ref_vi
@@ -38,9 +38,20 @@ XBQS TG SENB BQ VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.27p ad=0.27p ps=2.28u 
 XBD TG TG VDDA VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u ; 16 LSB, gm/ID 14 at 0.53 uA/um, short L for a fast TG line
 
 * PRE-BIAS LEVEL
-* NB is a half converter unit at the unit's current density, so it sits near Vref at every corner.
-XRNB VDDA NB VSS rhigh w=0.5u l=200u                                                 ; about 4 uA
-XNB NB NB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NB is a converter unit and a half at the unit's current density, so it sits near Vref at every corner.
+* The converter gates rejoin it from the bitline levels as SEN falls, and PC moves about three times as
+* far as NB through the replicas, so the diode carries 12 uA to bring NB back well within a millivolt
+* before the next SEN. A larger capacitor would only slow that recovery.
+XRNB VDDA NB VSS rhigh w=0.5u l=67u                                                 ; about 12 uA
+XNB NB NB VSS VSS sg13_hv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XCNB NB VSS cap_cmim w=14u l=14u                                                    ; 0.3 pF against SEN's edges
+
+* CLAMP BIAS
+* As CLAMP rises the eight clamp replicas form their channels and draw about 0.1 pC from their gate
+* line. On NB that left every held line tens of millivolts off at the next SEN, so they have their
+* own diode at NB's current density, which has the 44 ns from CLAMP to the next SEN.
+XRNC VDDA NC VSS rhigh w=0.5u l=50u                                                 ; about 16 uA
+XNC NC NC VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SEN INVERTER
 * SENB turns on the eight mirror copies. Slower than SEN, it left the converters sinking alone and

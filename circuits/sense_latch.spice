@@ -1,4 +1,4 @@
-.subckt sense_latch SENP CLAMP CLAMPD LEN WE D DATA Q NB VDDA VDDL VSS
+.subckt sense_latch SENP CLAMP CLAMPD LEN WE D DATA Q NC VDDA VDDL VSS
 
 * CLAMP LEVEL
 * A replica of one reference half at 2.4 times its width and current puts M on the level of the PC
@@ -10,7 +10,7 @@
 XR0 R0 VSS VDDA VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u   ; replica of the SEN switch
 XR1 R1 R1 R0 VDDA sg13_hv_pmos w=4.8u l=1u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u     ; replica of the mirror unit
 XR2 M M R1 VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u     ; replica of the cascode unit
-XR4 M NB R4 VSS sg13_hv_nmos w=4.8u l=2u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u     ; 2.4 converter units on NB
+XR4 M NC R4 VSS sg13_hv_nmos w=4.8u l=2u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u     ; 2.4 converter units on the clamp bias
 XR3 R4 CLAMP VSS VSS sg13_hv_nmos w=4.8u l=0.45u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u ; enable, below XR4 so its edge stays off M
 
 * CLAMP SWITCHES

@@ -11,6 +11,7 @@ WIDEST_V = 0.064
 MOST_READS = 24
 AWAY_V = 0.2  # a previous read this far from the flip gives every column the same decision
 HELD = ["xcols.xcore.pg", "xcols.xcore.pc", "xcols.xcore.tg"]
+POWER_UP_WAIT = [None, None]  # two idle cycles with PRE and CLAMP on, the wait that the datasheet states
 
 
 def flips(slice_, centre, **read_options):
@@ -29,14 +30,15 @@ def main():
 
     # HISTORIES
     # The reference history is a previous threshold read that every column decides as a 1. The
-    # others start after the opposite decision, and with the bias lines at 0 V and at VDDA.
+    # others start after the opposite decision, and with the bias lines at 0 V and at VDDA. A start
+    # at a rail is a power-up, so those reads follow the power-up wait.
     centre = read.reference
     reference = flips(slice_, centre, before=[Access("threshold", 0, check=False)], before_levels=[centre + AWAY_V])
     centre = sum(reference) / len(reference)
     histories = {
         "after_zeros": dict(before=[Access("threshold", 0, check=False)], before_levels=[centre - AWAY_V]),
-        "cold_0v": dict(start_levels={node: 0 for node in HELD}),
-        "cold_vdda": dict(start_levels={node: f"{vdda:.3f}" for node in HELD}),
+        "cold_0v": dict(before=POWER_UP_WAIT, start_levels={node: 0 for node in HELD}),
+        "cold_vdda": dict(before=POWER_UP_WAIT, start_levels={node: f"{vdda:.3f}" for node in HELD}),
     }
     worst = 0.0
     for name, options in histories.items():
