@@ -38,19 +38,21 @@ XBQS TG SENB BQ VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.27p ad=0.27p ps=2.28u 
 XBD TG TG VDDA VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u pd=10.28u ; 16 LSB, gm/ID 14 at 0.53 uA/um, short L for a fast TG line
 
 * PRE-BIAS LEVEL
-* NB is a converter unit and a half at the unit's current density, so it sits near Vref at every corner.
-* The converter gates rejoin it from the bitline levels as SEN falls, and PC moves about three times as
-* far as NB through the replicas, so the diode carries 12 uA to bring NB back well within a millivolt
-* before the next SEN. A larger capacitor would only slow that recovery.
-XRNB VDDA NB VSS rhigh w=0.5u l=67u                                                 ; about 12 uA
-XNB NB NB VSS VSS sg13_hv_nmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* NB is a converter unit at 3.6 uA/um, near the unit's current density, so it sits near Vref at every
+* corner. The converter gates rejoin it from the bitline levels as SEN falls, and PC moves about three
+* times as far as NB through the replicas, so the diode carries 7 uA to bring NB back within a tenth
+* of a millivolt before the next SEN. A larger capacitor would only slow that recovery.
+XRNB VDDA NB VSS rhigh w=0.5u l=100u                                                ; about 7 uA
+XNB NB NB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNB NB VSS cap_cmim w=14u l=14u                                                    ; 0.3 pF against SEN's edges
 
 * CLAMP BIAS
 * As CLAMP rises the eight clamp replicas form their channels and draw about 0.1 pC from their gate
 * line. On NB that left every held line tens of millivolts off at the next SEN, so they have their
-* own diode at NB's current density, which has the 44 ns from CLAMP to the next SEN.
-XRNC VDDA NC VSS rhigh w=0.5u l=50u                                                 ; about 16 uA
+* own diode at NB's current density, which has the 44 ns from CLAMP to the next SEN. At half this
+* current M was still 3 mV off there, because M moves three times as far as NC.
+XRNC1 VDDA NC VSS rhigh w=0.5u l=100u                                               ; two of XRNB, twice its diode
+XRNC2 VDDA NC VSS rhigh w=0.5u l=100u
 XNC NC NC VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * SEN INVERTER
