@@ -1,4 +1,4 @@
-.subckt col_vi BL SEN SENB NB G PG PC SENP VDDA VSS
+.subckt col_vi BL SEN SENB NB G PG PK SENP VDDA VSS
 
 * GATE SWITCH
 * The converter gate joins the line only at SEN, after the reference short, so no line carries the
@@ -16,12 +16,12 @@ XS SENP SEN D VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 * would leave a node at VDDA that dumps its charge into SENP when SEN rises.
 XE E SENB VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; SEN switch, 20 mV drop, as in ref_vi
 XP X PG E VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; mirror unit, as in ref_vi
-XC SENP PC X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode unit
+XC SENP PK X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode unit, on its own bias
 
 * COPY START LEVEL
 * X rests on SENP while SEN is low, so the cascode has no voltage across it and passes nothing, and
 * every read starts the copy from the clamp level. Left floating, X kept the last read's data and
-* the copy lagged the converter at SEN. Joined to PC instead, it pulled the PC line up through the
-* cascode while SENP still held a latched 0 at VDDA.
+* the copy lagged the converter at SEN. Joined to the cascode gate instead, it pulled that line up
+* through the cascode while SENP still held a latched 0 at VDDA.
 XX X SENB SENP VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 .ends col_vi

@@ -7,24 +7,24 @@
 Xref RBL RBLB SEN SENB NB G8 G9 PG PC VDDA VSS ref_vi
 
 * COLUMNS
-Xcol0 BL0 SEN SENB NB G0 PG PC SENP0 VDDA VSS col_vi
-Xcol1 BL1 SEN SENB NB G1 PG PC SENP1 VDDA VSS col_vi
-Xcol2 BL2 SEN SENB NB G2 PG PC SENP2 VDDA VSS col_vi
-Xcol3 BL3 SEN SENB NB G3 PG PC SENP3 VDDA VSS col_vi
-Xcol4 BL4 SEN SENB NB G4 PG PC SENP4 VDDA VSS col_vi
-Xcol5 BL5 SEN SENB NB G5 PG PC SENP5 VDDA VSS col_vi
-Xcol6 BL6 SEN SENB NB G6 PG PC SENP6 VDDA VSS col_vi
-Xcol7 BL7 SEN SENB NB G7 PG PC SENP7 VDDA VSS col_vi
+Xcol0 BL0 SEN SENB NB G0 PG PK SENP0 VDDA VSS col_vi
+Xcol1 BL1 SEN SENB NB G1 PG PK SENP1 VDDA VSS col_vi
+Xcol2 BL2 SEN SENB NB G2 PG PK SENP2 VDDA VSS col_vi
+Xcol3 BL3 SEN SENB NB G3 PG PK SENP3 VDDA VSS col_vi
+Xcol4 BL4 SEN SENB NB G4 PG PK SENP4 VDDA VSS col_vi
+Xcol5 BL5 SEN SENB NB G5 PG PK SENP5 VDDA VSS col_vi
+Xcol6 BL6 SEN SENB NB G6 PG PK SENP6 VDDA VSS col_vi
+Xcol7 BL7 SEN SENB NB G7 PG PK SENP7 VDDA VSS col_vi
 
 * TRIM
-Xtrim0 TB0_0 TB0_1 TB0_2 TB0_3 G0 TG SEN SENB SENP0 VDDA VSS trim_dac
-Xtrim1 TB1_0 TB1_1 TB1_2 TB1_3 G1 TG SEN SENB SENP1 VDDA VSS trim_dac
-Xtrim2 TB2_0 TB2_1 TB2_2 TB2_3 G2 TG SEN SENB SENP2 VDDA VSS trim_dac
-Xtrim3 TB3_0 TB3_1 TB3_2 TB3_3 G3 TG SEN SENB SENP3 VDDA VSS trim_dac
-Xtrim4 TB4_0 TB4_1 TB4_2 TB4_3 G4 TG SEN SENB SENP4 VDDA VSS trim_dac
-Xtrim5 TB5_0 TB5_1 TB5_2 TB5_3 G5 TG SEN SENB SENP5 VDDA VSS trim_dac
-Xtrim6 TB6_0 TB6_1 TB6_2 TB6_3 G6 TG SEN SENB SENP6 VDDA VSS trim_dac
-Xtrim7 TB7_0 TB7_1 TB7_2 TB7_3 G7 TG SEN SENB SENP7 VDDA VSS trim_dac
+Xtrim0 TB0_0 TB0_1 TB0_2 TB0_3 G0 TG PK YB SEN SENB SENP0 VDDA VSS trim_dac
+Xtrim1 TB1_0 TB1_1 TB1_2 TB1_3 G1 TG PK YB SEN SENB SENP1 VDDA VSS trim_dac
+Xtrim2 TB2_0 TB2_1 TB2_2 TB2_3 G2 TG PK YB SEN SENB SENP2 VDDA VSS trim_dac
+Xtrim3 TB3_0 TB3_1 TB3_2 TB3_3 G3 TG PK YB SEN SENB SENP3 VDDA VSS trim_dac
+Xtrim4 TB4_0 TB4_1 TB4_2 TB4_3 G4 TG PK YB SEN SENB SENP4 VDDA VSS trim_dac
+Xtrim5 TB5_0 TB5_1 TB5_2 TB5_3 G5 TG PK YB SEN SENB SENP5 VDDA VSS trim_dac
+Xtrim6 TB6_0 TB6_1 TB6_2 TB6_3 G6 TG PK YB SEN SENB SENP6 VDDA VSS trim_dac
+Xtrim7 TB7_0 TB7_1 TB7_2 TB7_3 G7 TG PK YB SEN SENB SENP7 VDDA VSS trim_dac
 
 * TRIM BIAS
 * Two halves, one on each reference converter gate, so that every gate node carries the same gate load as a
@@ -54,6 +54,23 @@ XCNB NB VSS cap_cmim w=14u l=14u                                                
 XRNC1 VDDA NC VSS rhigh w=0.5u l=100u                                               ; two of XRNB, twice its diode
 XRNC2 VDDA NC VSS rhigh w=0.5u l=100u
 XNC NC NC VSS VSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* COPY CASCODE BIAS
+* The copies' and trim sources' cascodes take their gate from PK, a replica of one reference half
+* that nothing else loads, so no column's swing reaches PC. Their overlap still couples every sense
+* node's swing into PK, which the capacitor holds during the integration. A larger one left PK
+* drifting from read to read, because the latched rails kick it at LEN and at CLAMP.
+XKE KE VSS VDDA VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; as XE1 in ref_vi
+XKP KG KG KE VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; as XP1
+XKC PK PK KG VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; as XC1
+XKN PK NB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; one unit on NB, 8 uA
+XCPK VDDA PK cap_cmim w=11.5u l=11.5u                                                ; 0.2 pF
+
+* TRIM REST LEVEL
+* An 8-LSB source and a trim cascode in series give the level of Y in a read. The eight resting
+* cascodes share its current, so YB sits about an LSB's level lower and passes almost nothing to SENP.
+XYA YB TG VDDA VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u  ; as the 8-LSB source
+XYC VSS PK YB VDDA sg13_hv_pmos w=4.5u l=0.4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  ; as the trim cascode
 
 * SEN INVERTER
 * SENB turns on the eight mirror copies. Slower than SEN, it left the converters sinking alone and
