@@ -52,9 +52,9 @@ marked pending stands in `signoff/pending` with its reason.
 | threshold error after trim | at most 25 mV | 4.3 to 13.6 mV (tt, ff_hot), 8.7 to 26.2 mV (ss_cold) | 18 samples that finished, the others stop on crossed decisions | pending |
 | threshold error before trim | printed | 4.0 to 23.7 mV | same samples | stretch |
 | Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | every sample read (29 of 40 when counted) | pending while samples stop |
-| threshold shift with the read's history (own row) | at most 2 mV | 10.9 mV (tt), 17.1 mV (ss_cold), single runs | tt, ss_cold | pending |
+| threshold shift with the read's history (own row) | at most 2 mV | 9.96 mV (tt, single run after the bias repairs), 17.1 mV (ss_cold, single run before them) | tt, ss_cold | pending |
 | read access, WL rise to Q | at most 30 ns | 23.19 to 23.58 ns | five corners | met |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 166.3 uA | tt | met |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 217.6 uA, single run after the bias repairs below (166.3 uA before) | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
 | data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | samples that finish | pending |
 | RBL spread over forced reads (own row) | at most 5 mV | at most 1.52 mV | samples that finish | pending |
@@ -82,7 +82,14 @@ Several problems stay open, each described in `doc/design_notes.md`:
   the 120 minutes that CI may take, so it is not in this design.
 - Columns decide on each other's data near their flips, so some threshold samples stop where a
   column's decisions cross over by 8 to 11 mV, more than the search's 4 mV resolution, and the trim
-  at ss and ss_cold gives unequal codes.
+  at ss and ss_cold gives unequal codes. The copies' and trim sources' cascodes now sit on their own
+  bias, and on a block deck column 0's flip moves 0.94 mV (tt) and 0.31 mV (ss_cold) at the gate
+  with its neighbours 150 mV above against below, from 13.7 and 10.3 mV before. The threshold bench has not
+  been run on this design.
+- The clamp replicas have their own bias, so every held bias line but PK and YB is back within
+  0.72 mV of its level in later reads before SEN, from a read and from a power-up start after the
+  two-cycle wait (block decks at tt and ss_cold, schematic). The history bench's cold starts still
+  miss their row, for reasons other than the bias lines (design notes).
 - The macro's operating point fails in some decks (the trimmed pattern runs), where Sparse finds it
   and KLU does not, and the power-up bench stops at 828 ns at tt and reads 4 to 8 bits wrong after
   VDDL returns at the other corners (CI run, schematic), because OK from vddl_ok takes 60 to 83 ns
@@ -145,6 +152,9 @@ strobes come from the logic at 1.2 V.
 
 VDDL must stay up for the rest of a cycle once WLE is asserted. Q is held from one LEN to the next,
 so the logic can sample it at the end of the cycle, after PRE has risen.
+
+After power-up the first access must wait two idle cycles (199 ns) with PRE and CLAMP on, so the
+sense path's bias lines settle before the first SEN.
 
 ## Running it
 

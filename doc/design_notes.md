@@ -148,12 +148,84 @@ the same branch with Gear integration and with the history bench's previous read
 mV (tt) and 0.16 mV (ss_cold) after a read decided as 0, but the cold starts still miss the row (see
 "Cold starts of the bias lines").
 
-## Cold starts of the bias lines (open)
-The history bench starts two runs with PG, PC and TG at 0 V and at VDDA. In the CI run of the branch
-`sense-hold-delay` the first read's threshold sat 1.09 mV (0 V) and 2.11 mV (VDDA) below the one
-after a read at tt, and 3.43 mV and 20.06 mV below at ss_cold, against 2 mV. The pre-bias holds the
-lines between reads, but from these starts it does not bring them to their levels within the 20 ns
-before SEN, the slowest at ss_cold. No attempt is recorded yet.
+## The clamp replicas pulled NB down
+The eight clamp replicas took their gate from NB. We drove the column block as the sense slice
+drives it, with one idle cycle and then three reads of row 0 at tt (block deck, schematic), and
+saved NB, M, PG, PC and TG. As CLAMP rose at 75 ns the replicas formed their channels, and NB fell
+from 0.979 V to 0.821 V within 0.5 ns. Its 3.6 uA resistor feed brought it back at about 2 mV/ns,
+so at 19.9 ns of the next read it was still 31 mV below its level after an idle cycle. PC and M
+follow NB about three times as far through their replicas, and PG, PC, TG and M sat -46, -85, -12
+and -82 mV from the first read's levels. NB also rose as CLAMP fell, and was still at 1.12 V 8.5 ns
+later.
+
+The clamp replicas now have their own bias NC, a diode of two converter units fed with 14 uA, and
+NB is one unit fed with 7 uA, at the same current density, so M stays on the PC level (0.890 V
+against 0.889 V at tt). NB carries a 0.3 pF MIM capacitor. A larger one only slows its recovery from
+the charge that the converter gates bring back as SEN falls. NC needs its full current, because M
+moves about three times as far as NC: with 8 uA, M was still 3.2 mV off at SEN.
+
+In the same deck with the final circuits, every held line that we saved (NB, NC, M, the converter
+gate G0, the copy node of column 0, PG, PC and TG) sits within 0.12 mV (tt) and 0.72 mV (ss_cold) of its level in the third read
+at 19.9 ns of the first read. From starts with all of them, and PK and YB (see below), at 0 V or
+at VDDA, two idle cycles with PRE and CLAMP on (199 ns) bring them within 0.72 mV at ss_cold. One
+idle cycle was not enough from 0 V at ss_cold (PC 1.8 mV off, with an earlier and stronger NB),
+because NB charges through its resistor. The power-up wait is therefore two idle cycles, and the
+history bench's cold starts now read after it.
+
+The VDDA current in continuous reads rose from 166.3 uA to 204.5 uA with this repair, and to 217.6
+uA with the cascode bias below (supply bench at tt, single signoff sim runs, schematic). NB's and
+NC's feeds account for 18 uA of the first step. We take most of the rest to be the clamp replicas,
+which now draw their full current while CLAMP is high, where NB used to sag by up to 150 mV under
+them. The new bias currents (NB 7 uA, NC 14 uA, PK 8 uA, YB 1.3 uA) take 31 uA of the 55 uA that
+they share with the steered sources.
+
+## Cold starts of the bias lines
+The history bench starts two runs with PG, PC and TG at 0 V and at VDDA, and they now read after
+the two-cycle wait. A single run at tt on the final circuits (signoff sim, schematic) gave +9.37 mV
+(0 V) and -2.84 mV (VDDA), and -9.96 mV after a read decided as 0, with one read of 45 run again.
+The saved read tables show that the cold figures do not come from the bias lines. The start levels
+change the operating point in which the hold latches settle: every Q starts at 1 in the 0 V runs
+and at 0 in the VDDA runs. In both, RBL sits at 0.930 V at 19.9 ns against 0.920 V after a read of
+the same row, the row effect described in "A row read again sits about 10 mV lower". The runs that
+start with the hold latches of the reference history (Q at 1) sit 9.4 mV above it, close to that
+row effect, and the others add the hold latch's kick, as after a read decided as 0. A run with the
+clamp bias alone gave -3.78 mV (0 V) and +7.42 mV (VDDA), with the hold latches the other way
+round. The row stays missed until the hold latch loads after the decision and the bench reads a
+row that its previous read did not touch.
+
+## Columns moved each other's threshold through TG and PC
+We forced column 0 near its flip and the other seven 150 mV above or below it, from a second
+forcing bus in a copy of the column block, and searched column 0's flip in single threshold reads
+to 0.3 mV (block deck, schematic). Every read of a search started with the hold latches at Q 0,
+stated with `.ic` at ss_cold. At the gate (G0 less G8 at
+27.9 ns), with the clamp bias above but before this repair, the flip sat at -4.78 mV with the
+neighbours above and -18.44 mV with them below at tt, 13.7 mV apart, and at -16.37 and -26.65 mV
+at ss_cold, 10.3 mV apart. The trim sources' drains on
+SENP coupled every node's swing into TG, and the copies' cascode drains into PC, which all
+columns share.
+
+The copies' cascodes now take their gate from PK, a replica of one reference half (one converter
+unit on NB, 8 uA) with 0.2 pF to VDDA, and PC carries only the reference's own cascodes. The trim
+sources drain into a node Y behind a cascode on PK, 4.5 um wide like the four sources, so SENP
+keeps its load. Y needs a rest level between reads:
+- Floating, Y started near 0 V, the sources took 10 ns of the read to charge it, and column 0's
+  flip moved 27 mV at the gate.
+- At VDDA, the cascode pulled SENP to 3.06 V against the clamp.
+- Through a PMOS switch on SEN to YB, the macro stopped at 21.01 ns of the supply bench with
+  "timestep too small" (trapezoidal rule), and ran through with an NMOS switch on SENB.
+
+YB comes from an 8-LSB source and a trim cascode in series (1.3 uA). The eight resting cascodes
+share that current, so YB sits just below Y's level in a read (1.90 V against 1.94 V at tt). Column
+0's flip now sits at -12.18 and -13.12 mV at tt (0.94 mV apart) and at -22.79 and -22.48 mV at
+ss_cold (0.31 mV apart). At ss_cold a search whose reads started from the operating point mixed
+hold latches at Q 0 and Q 1, and spread the flip by 10 mV, so these decks state the start.
+
+PK and YB are the two lines that miss the 1 mV aim. The latched rails kick PK at LEN and at CLAMP,
+and it starts the first read after idle cycles 18.4 mV (tt) and 25.9 mV (ss_cold) above its level
+in later reads, and YB 14.5 and 20.4 mV. A 1 pF capacitor held PK better during the integration
+but let it drift 5 mV from read to read, since its stack recovers with a time constant near 70 ns.
+The decision hardly sees PK: with PK 90 mV lower the flip moved 0.21 mV at the gate, so the
+first-read offset is worth about 0.05 mV.
 
 ## The copy lagged the converter at SEN
 The copy's inner node X (between its mirror unit and cascode) floated while SEN was low. It started
