@@ -40,8 +40,8 @@ XBD TG TG VDDA VDDA sg13_hv_pmos w=4.8u l=0.4u ng=1 as=1.63p ad=1.63p ps=10.28u 
 * PRE-BIAS LEVEL
 * NB is a converter unit at 3.6 uA/um, near the unit's current density, so it sits near Vref at every
 * corner. The converter gates rejoin it from the bitline levels as SEN falls, and PC moves about three
-* times as far as NB through the replicas, so the diode carries 7 uA to bring NB back within a tenth
-* of a millivolt before the next SEN. A larger capacitor would only slow that recovery.
+* times as far as NB through the replicas, so the diode carries 7 uA to bring NB back within 0.3 mV
+* before the next SEN, even at ss_cold. A larger capacitor would only slow that recovery.
 XRNB VDDA NB VSS rhigh w=0.5u l=100u                                                ; about 7 uA
 XNB NB NB VSS VSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCNB NB VSS cap_cmim w=14u l=14u                                                    ; 0.3 pF against SEN's edges
