@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design began by reviewers who had only the specification and the plan.
 Each row below is a fault they showed with a worked case, the fix now in the design, and the run
 that covers it. Rows 9 and 10 come from a second reading of the plan, rows 11 to 13 from the runs
-of the first landing, and rows S1 to S5 from a reading of the revised sense plan. A row whose cover
-is a pending row is not shown yet.
+of the first landing, rows S1 to S5 from a reading of the revised sense plan, rows R1 to R7 from a
+review of the second landing's netlists and waveforms, and rows P1 to P5 from a reading of the third
+revision of the plan. A row whose cover is a pending row is not shown yet, and a row marked open has
+no repair in the design yet.
 
 .. list-table::
    :header-rows: 1
@@ -153,3 +155,84 @@ is a pending row is not shown yet.
      - The converter keeps its 2 um x 2 um gate. The imbalance is removed by joining the gates after
        the short (row 12).
      - ``threshold`` (threshold_untrimmed, reference_offset)
+   * - R1
+     - At ss_cold, with every line 10.6 mV below RBL, the five columns whose hold latch started with
+       HN high read 1 and the three with HN low read 0. The hold latch's input switches closed at LEN
+       and its last state lifted DATA through the input device while the latch decided.
+     - blocker
+     - ``hold_delay`` raises LENH about 2 ns after LEN, once the latch has resolved, and closes the
+       hold latches' input switches with it. Keepers on KEEP hold the nodes below those switches at
+       ground until then. Slice and trim reads state every hold latch at Q = 0 before the first read.
+     - ``history`` (after_zeros_shift_mv, threshold_history); ``access`` (read_access)
+   * - R2
+     - SEN switches the trim sources and copies at their supply side, so TG moves by 0.2 to 0.3 V
+       with the code and the upper half of the trim is dead at ss_cold.
+     - blocker
+     - Open. The steered sources with a dump node at the clamp level are not built.
+     - pending (threshold_trimmed)
+   * - R3
+     - With column 0 at its flip and the other seven 150 mV away, column 0 moved by 13.4 mV (tt) and
+       9.3 mV (ss_cold) at the gate through TG and PC.
+     - major
+     - The copies' cascodes and the trim sources' new cascodes take their gate from their own
+       decoupled bias line PK, and the trim outputs sit behind those cascodes. The threshold test
+       still forces every data line, so the own row ``column_coupling`` of finding P1 is not built.
+     - design notes; pending (column_coupling)
+   * - R4
+     - M follows PC down to 0.60 V at ss_cold, so the NMOS pair of the latch barely conducts while
+       the PMOS pair decides, and SENP and DATA carry 15.3 and 11.9 fF.
+     - major
+     - Open. A first look at ss_cold found the common mode near 0.54 V before LEN and SENP rising
+       0.93 to 0.94 of DATA's rise at LEN.
+     - design notes
+   * - R5
+     - CLAMP's edge pulls NB 120 mV down through the clamp replicas, and its 4 uA feed leaves every
+       held line tens of millivolts off at the next SEN.
+     - major
+     - The clamp replicas hang on their own bias NC, and NB is a stiffer diode with a MIM capacitor.
+       The cold starts of the history bench read after a stated power-up wait of two idle cycles.
+     - ``history`` (cold_0v_shift_mv, cold_vdda_shift_mv, threshold_history)
+   * - R6
+     - The access bench at sf_cold read 8 wrong bits on a 0.5 ns step limit and every bit right on
+       0.15 and 0.3 ns.
+     - major
+     - Open. With the hold delay the same 0.5 ns deck stops with "timestep too small" as the
+       latches fire, so the step limit stays at 0.3 ns.
+     - design notes
+   * - R7
+     - Device evaluation is 86% of a transient, and with all five trimmed pattern runs converging the
+       CI would take about 830 CPU-minutes.
+     - blocker
+     - Pattern runs in four 32-cycle parts from stated arrays, run side by side, and the level
+       shifters' start states in the macro decks, with one run again on Sparse where KLU finds no
+       operating point. One ngspice process a threshold sample is not built.
+     - ``doc/cpu.md``
+   * - P1
+     - The threshold test forces all eight data lines, so no row measures a column's shift with its
+       neighbours at V1 or V0.
+     - major
+     - Open. The test that forces only the columns whose D is 1, and its row ``column_coupling``,
+       are not built.
+     - pending (column_coupling)
+   * - P2
+     - The trim logic on the cycle clock cannot place OVREF's edge at 17.5 ns.
+     - major
+     - The logic will drive a cycle-long trim-read level and the macro joins the lines inside the
+       strobes' window. Not built yet, with the trim logic.
+     - pending (trim_logic)
+   * - P3
+     - The trimmed pattern run was taken to trim at the corner.
+     - none
+     - Did not hold. Each trim read runs at 25 C and 3.3 V on the corner's process.
+     - ``patterns_trim`` (trim_temp_c)
+   * - P4
+     - Settling NB from a rail to 1 mV in 20 ns needs about 40 uA, over the supply budget.
+     - major
+     - Rail starts are power-up starts, and the lines settle within the power-up wait of two idle
+       cycles. Within a cycle each line recovers from its own edges.
+     - ``history`` (cold starts after the wait); ``supply`` (read_current)
+   * - P5
+     - 813 pattern cycles at 24 CPU-s a cycle are 325 CPU-minutes against the 250 booked.
+     - minor
+     - The pattern line is booked at 300 CPU-minutes. The measured cost is in ``doc/cpu.md``.
+     - ``doc/cpu.md``
