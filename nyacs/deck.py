@@ -135,7 +135,11 @@ def hold_start(inside):
     return ["", "* HOLD LATCH START, Q AT 0", ".ic " + " ".join(levels[:8]), ".ic " + " ".join(levels[8:])]
 
 
-def tran(stop_ns, step_ns=2):
+TRAPEZOIDAL = "method=trap xmu=0.45"
+GEAR = "method=gear maxord=2"
+
+
+def tran(stop_ns, step_ns=2, method=TRAPEZOIDAL):
     # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V), so every node has a DC path.
     # noopiter goes straight to gmin stepping. The plain Newton start never converged on these
     # decks, at any corner, and cost 101 iterations a run; the operating point is the same.
@@ -145,7 +149,7 @@ def tran(stop_ns, step_ns=2):
     return [
         "",
         ".option noopiter",
-        ".option method=trap xmu=0.45 reltol=1e-3 num_threads=1 rshunt=1e12",
+        f".option {method} reltol=1e-3 num_threads=1 rshunt=1e12",
         f".tran {step_ns}n {stop_ns:g}n 0 {MOST_STEP_NS}n",
     ]
 

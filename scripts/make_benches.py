@@ -91,8 +91,10 @@ def supply():
         'echo "errors = $&errors"',
     ]
     save = ["v(vddl)", "i(vvdda)"] + [f"v(q{column})" for column in range(8)]
+    # With the hold delay the damped trapezoidal rule stalled this deck at tt as the fourth read's
+    # latches fired, and second-order Gear ran it through.
     lines = deck.header("NYACS average VDDA current in continuous 10 MHz reads")
-    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(6 * cycle.PERIOD_NS)
+    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(6 * cycle.PERIOD_NS, method=deck.GEAR)
     return lines + control(body, save)
 
 
