@@ -464,6 +464,11 @@ limit got past those points and were still running after 14 to 18 CPU-minutes, w
 stopped, so whether they reach the end is not known. At about 1.5 times a part's CPU time such
 reruns do not fit in CI, so a part that stalls now fails its run at once and stops the other parts.
 The typical pattern bench ran its four parts at tt without a stall (512 bits, none wrong).
+With the hold delay and the bias repairs merged, the supply bench (six reads, a plain deck) stopped
+with "timestep too small" at 330.3 ns at tt, 31.8 ns into the fourth read, where LEN has just risen.
+The same deck on second-order Gear ran through with every bit right and 222.3 uA (single signoff sim
+run, schematic), so the supply bench now uses Gear, as it did on the earlier hold-delay branch. The
+waveforms of that stall were not saved, so its cause is not written here.
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
