@@ -17,6 +17,7 @@ PARENTS = ["fe_array", "sense_core", "columns", "nyacs"]  # included by every de
 Q_LOAD_FF = 10  # standard-cell input and wire on each Q
 PIN_OHMS = 1000  # standard-cell output stage on each 1.2 V pin
 MOST_STEP_NS = 0.3
+FINE_STEP_NS = 0.15  # access and margin decks, which stalled at sf_cold on 0.3 ns as the latches fired
 
 
 def header(title, generator="scripts/make_benches.py"):
@@ -139,7 +140,7 @@ TRAPEZOIDAL = "method=trap xmu=0.45"
 GEAR = "method=gear maxord=2"
 
 
-def tran(stop_ns, step_ns=2, method=TRAPEZOIDAL):
+def tran(stop_ns, step_ns=2, method=TRAPEZOIDAL, most_step_ns=MOST_STEP_NS):
     # rshunt puts 1 Tohm from every node to ground (under 4 pA at 3.6 V), so every node has a DC path.
     # noopiter goes straight to gmin stepping. The plain Newton start never converged on these
     # decks, at any corner, and cost 101 iterations a run; the operating point is the same.
@@ -150,7 +151,7 @@ def tran(stop_ns, step_ns=2, method=TRAPEZOIDAL):
         "",
         ".option noopiter",
         f".option {method} reltol=1e-3 num_threads=1 rshunt=1e12",
-        f".tran {step_ns}n {stop_ns:g}n 0 {MOST_STEP_NS}n",
+        f".tran {step_ns}n {stop_ns:g}n 0 {most_step_ns:g}n",
     ]
 
 

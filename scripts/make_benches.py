@@ -52,7 +52,7 @@ def margin():
     save = ["v(vddl)", "v(vdda)", "v(xnyacs.sen_hv)", "v(xnyacs.xcols.rbl)"]
     save += [f"v(xnyacs.xcols.bl{column})" for column in range(8)] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS read margins as the converters take the lines, checkerboard and inverse rows")
-    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(2 * cycle.PERIOD_NS)
+    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(2 * cycle.PERIOD_NS, most_step_ns=deck.FINE_STEP_NS)
     return lines + control(body, save)
 
 
@@ -77,7 +77,7 @@ def access():
     body += ["let t_access_ns = worst * 1e9", 'echo "t_access_ns = $&t_access_ns"', 'echo "errors = $&errors"']
     save = ["v(vddl)", "v(vdda)", "v(xnyacs.wl0)", "v(xnyacs.wl1)"] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS read access, wordline rise to latched data, both data values")
-    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(3 * cycle.PERIOD_NS)
+    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(3 * cycle.PERIOD_NS, most_step_ns=deck.FINE_STEP_NS)
     return lines + control(body, save)
 
 
