@@ -175,8 +175,10 @@ no repair in the design yet.
        9.3 mV (ss_cold) at the gate through TG and PC.
      - major
      - The copies' cascodes and the trim sources' new cascodes take their gate from their own
-       decoupled bias line PK, and the trim outputs sit behind those cascodes. The threshold test
-       still forces every data line, so the own row ``column_coupling`` of finding P1 is not built.
+       decoupled bias line PK, and the trim outputs sit behind those cascodes. On a block deck of the
+       column block, column 0's flip moved 0.94 mV (tt) and 0.31 mV (ss_cold) at the gate with its
+       neighbours 150 mV above against below. The threshold test still forces every data line, so
+       the own row ``column_coupling`` of finding P1 is not built.
      - design notes; pending (column_coupling)
    * - R4
      - M follows PC down to 0.60 V at ss_cold, so the NMOS pair of the latch barely conducts while

@@ -190,6 +190,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While rows 
 | `make plots` | installs matplotlib as well, runs the ferroelectric loop bench and draws its loop |
 | `make benches` | writes the generated benches in `benches/` again |
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |
+| `make corners` | the access, decoder and block benches at the crossed corners of `doc/corners.md`, outside CI |
 | `make gmid` | writes the gm/ID tables in `doc/gmid/` again |
 
 CI (`.ci/run`) installs the Python packages and runs `make test`. The untrimmed patterns at every
