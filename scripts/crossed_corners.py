@@ -2,6 +2,7 @@
 """Runs each block's shortest bench once at the crossed corners, outside sign-off's locked corners."""
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -54,6 +55,10 @@ def main():
                                   cwd=ROOT, stdin=subprocess.DEVNULL)
             if done.returncode != 0:
                 failed.append(f"{bench} at {corner}")
+            # Each run empties the bench's folder, so its log is kept per corner.
+            log = ROOT / "build" / "signoff" / f"crossed.sim.{bench}" / "spec" / bench / corner / "run.log"
+            if log.is_file():
+                shutil.copy(log, FOLDER / f"{bench}.{corner}.log")
     if failed:
         sys.exit("crossed corners: no result from " + ", ".join(failed))
 
