@@ -47,8 +47,12 @@ def main():
     config = FOLDER / "crossed.toml"
     config.write_text(configuration())
     benches = MACRO_BENCHES + [f"block_{name}" for name in BLOCK_BENCHES]
+    corners = sys.argv[1:] or list(CORNERS)
+    unknown = [corner for corner in corners if corner not in CORNERS]
+    if unknown:
+        sys.exit(f"crossed corners: unknown corner {', '.join(unknown)}; known: {', '.join(CORNERS)}")
     failed = []
-    for corner in CORNERS:
+    for corner in corners:
         for bench in benches:
             print(f"== {bench} at {corner}", flush=True)
             done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner],
