@@ -1,5 +1,7 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 from . import ngspice, threshold
 from .cycle import Access
@@ -40,9 +42,21 @@ def main():
         "cold_0v": dict(before=POWER_UP_WAIT, start_levels={node: 0 for node in HELD}),
         "cold_vdda": dict(before=POWER_UP_WAIT, start_levels={node: f"{vdda:.3f}" for node in HELD}),
     }
+    # The three searches share nothing but the centre, so they run side by side, each in its own
+    # folder on one ngspice thread.
+    def search(name, options):
+        own = Slice(Path(slice_.folder) / name)
+        own.folder.mkdir(parents=True, exist_ok=True)
+        return own, flips(own, centre, **options)
+
+    with ThreadPoolExecutor(max_workers=len(histories)) as pool:
+        searches = {name: pool.submit(search, name, options) for name, options in histories.items()}
     worst = 0.0
-    for name, options in histories.items():
-        found = flips(slice_, centre, **options)
+    for name in histories:
+        own, found = searches[name].result()
+        slice_.reads += own.reads
+        slice_.retries += own.retries
+        slice_.crossed += own.crossed
         shifts = [(value - base) * 1e3 for value, base in zip(found, reference)]
         print(f"{name}_shift_mv = {max(shifts, key=abs):.2f}")
         worst = max(worst, max(abs(shift) for shift in shifts))

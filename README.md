@@ -54,8 +54,8 @@ make test    # the Python tests, then signoff run on every configuration
 
 `make demo` took 3.3 CPU-minutes (196 s of user and system time from `/usr/bin/time -v make
 demo`, 3 min 17 s of wall time) on an 8-core machine whose load average stayed between 9.0 and 9.7
-from other simulations. `make test` is the whole sign-off. The CI run of this design took 624
-CPU-minutes, 88.5 minutes on 8 cores (CPU time notes, section "The CI run of this design"). While
+from other simulations. `make test` is the whole sign-off. The CI run of this design took 770.5 CPU-minutes and 123.4
+minutes on 8 cores (CPU time notes, section "The CI run of this design"). While
 working, one bench can be run at one corner, with its run folders under `build/`:
 
 ```
@@ -64,66 +64,57 @@ signoff sim signoff/nyacs.toml access --corner tt
 
 ## Results
 
-Figures from the CI run of this design (`bash .ci/run` on a fresh clone of the commit before the
-pattern runs went back to 128 cycles, `signoff run` of `signoff/nyacs.toml` on 8 cores), all on the
-transistor schematic, and from single `signoff sim` runs of the same benches where marked. The specification's limit is in the second column. A row
-marked pending stands in `signoff/pending` with its reason.
+Figures from the CI run of this design (`bash .ci/run` on a clean clone, `signoff run` of
+`signoff/nyacs.toml` on 8 cores), all on the transistor schematic. No layout is drawn yet, so no
+figure is from an extracted netlist, and no model exists yet. The specification's limit is in the
+second column. A row marked pending stands in `signoff/pending` with its reason.
 
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
-| four patterns, bits wrong | 0 | 0 of 512 with an earlier sense latch (80-cycle run). With the final latch, the CI run's read-modify-write sequence stopped after 136 bits, so the runs are back to 128 cycles; the inverse pattern (32 cycles) and the ones and zeros (64 cycles), each a single run from a stated start, read 0 of 384 wrong, and the whole run is the CI's | tt | met before |
-| four patterns with trimmed codes, bits wrong | 0 | no figure: the operating point fails | ff_hot, sf_cold, and a trim read at tt | pending |
-| V1 - Vref, worst cell | at least 120 mV | 392 to 410 mV | five corners | met |
-| Vref - V0, worst cell | at least 120 mV | 392 to 413 mV | five corners | met |
-| threshold error after trim | at most 25 mV | 4.3 to 13.6 mV (tt, ff_hot), 8.7 to 26.2 mV (ss_cold) | 18 samples that finished, the others stop on crossed decisions | pending |
-| threshold error before trim | printed | 4.0 to 23.7 mV | same samples | stretch |
-| Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | every sample read (29 of 40 when counted) | pending while samples stop |
-| threshold shift with the read's history (own row) | at most 2 mV | 8.33 mV (tt), 12.67 mV (ss_cold) from the cold starts, and 0.19 mV (tt) and -1.84 mV (ss_cold) after a read of the opposite data, single runs with the hold delay alone; 9.96 mV (tt) with the bias repairs alone | tt, ss_cold | pending |
-| read access, WL rise to Q | at most 30 ns | 25.08 to 26.14 ns, single runs | five corners | met |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 217.6 uA, single run after the bias repairs (166.3 uA before) | tt | met |
+| four patterns, bits wrong | 0 | 0 of 512, at 10.05 MHz | tt | met |
+| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt and fs_hot; no figure at ss_cold and sf_cold (a trim read stalls) and ff_hot (a part stalls) | five corners | pending |
+| V1 - Vref, worst cell | at least 120 mV | 392.1 to 410.3 mV | five corners | met |
+| Vref - V0, worst cell | at least 120 mV | 392.1 to 413.4 mV | five corners | met |
+| threshold error after trim | at most 25 mV | 2.53 to 13.25 mV at tt, ff_hot, sf_cold and fs_hot; 13.06 to 37.84 mV at ss_cold | 40 samples | pending |
+| threshold error before trim | printed | 2.76 to 32.23 mV | 40 samples | stretch |
+| Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.32 mV | 40 samples | met |
+| data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | 40 samples | met |
+| RBL spread over forced reads (own row) | at most 5 mV | at most 1.29 mV | 40 samples | met |
+| threshold shift with the read's history (own row) | at most 2 mV | 9.30 mV (tt) and 5.72 mV (ss_cold) after a cold start at 0 V, 7.26 and 1.60 mV at VDDA, 0.14 and 0.20 mV after a read of the opposite data | tt, ss_cold | pending |
+| read access, WL rise to Q | at most 30 ns | 25.10 to 26.16 ns | five corners | met |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 222.3 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
-| data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | samples that finish | pending |
-| RBL spread over forced reads (own row) | at most 5 mV | at most 1.52 mV | samples that finish | pending |
-| power-up and VDDL loss (own rows) | 0.3 V, 0 bits | 0.15 to 0.21 V, and 4 to 8 bits wrong after VDDL returns; the tt run stops at 828 ns | four corners, tt stops | pending |
+| WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.149 to 0.212 V | five corners | met |
+| bits wrong after power-up and VDDL loss (own row) | 0 | 0 at tt, 4 at ff_hot and fs_hot, 8 at sf_cold and ss_cold | five corners | pending |
 | ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 | tt | met |
-| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.798 V | tt | met |
+| ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V | tt | met |
 | model against transistors | at most 8 mV | | no model yet | pending |
 
 The lines are read as the level-shifted SEN starts to rise, when the converter gates join them,
 so V1, V0, Vref and the thresholds are the levels that the comparison takes.
 
-The sense path was reworked so that the decision integrates settled currents. The mirror lines
-are pre-biased, the sense nodes are clamped to a replica of the PC level until the mirror has
-settled, and the converter gates join the lines after the reference short. Vref lands within 2.4 mV
-of the midpoint in every threshold sample read, and in the samples that finished the trimmed
-threshold sat 4.3 to 13.6 mV from the midpoint at tt and ff_hot (26.2 mV in one ss_cold sample).
-Several problems stay open, each described in `doc/design_notes.md`:
-- The threshold moves with the start level of the bias lines. From cold starts at 0 V and at VDDA
-  it sits 8.33 mV (tt) and 12.67 mV (ss_cold) from its level after a read (history bench, single
-  runs, schematic). The hold latch now loads about 2 ns after LEN, once the latch has resolved, so
-  a read of the opposite data moves it by only 0.19 mV (tt) and -1.84 mV (ss_cold).
-- Columns decide on each other's data near their flips, so some threshold samples stop where a
-  column's decisions cross over by 8 to 11 mV, more than the search's 4 mV resolution, and the trim
-  at ss and ss_cold gives unequal codes. The copies' and trim sources' cascodes now sit on their own
-  bias, and on a block deck column 0's flip moves 0.94 mV (tt) and 0.31 mV (ss_cold) at the gate
-  with its neighbours 150 mV above against below, from 13.7 and 10.3 mV before. The threshold bench has not
-  been run on this design.
-- The clamp replicas have their own bias, so every held bias line but PK and YB is back within
-  0.72 mV of its level in later reads before SEN, from a read and from a power-up start after the
-  two-cycle wait (block decks at tt and ss_cold, schematic). The history bench's cold starts still
-  miss their row, for reasons other than the bias lines (design notes).
-- The macro's operating point fails in some decks (the trimmed pattern runs), where Sparse finds it
-  and KLU does not, and the power-up bench stops at 828 ns at tt and reads 4 to 8 bits wrong after
-  VDDL returns at the other corners (CI run, schematic), because OK from vddl_ok takes 60 to 83 ns
-  to rise (single runs of vddl_ok alone at five corners, schematic) and the first read runs with the
-  level shifters half enabled (waveforms of the power-up bench at ss_cold on the branch).
+The sense path decides on settled currents. The mirror lines are pre-biased, the sense nodes are
+clamped to a replica of the PC level until the mirror has settled, and the converter gates join the
+lines after the reference short. The output hold latch loads about 2 ns after LEN, once the latch
+has resolved, so the last read no longer reaches a deciding node, and every one of the 40 threshold
+samples now finishes with no crossed decision. The clamp replicas, NB and the copies' cascodes have
+bias lines of their own. The pattern runs go in four parts of 32 cycles, each from the stated array
+of the pattern before, side by side. These problems stay open, each described in
+`doc/design_notes.md`:
+- At ss_cold the trimmed threshold reaches 37.84 mV, because the trim taken on the ss process ends
+  at code 15, the top of its range, in most columns. The steered trim sources of the plan are not
+  built yet.
+- The threshold after a cold start of the bias lines misses the history row (figures above).
+- At ss_cold, sf_cold and ff_hot the trimmed pattern bench stops with "timestep too small", in a
+  trim read about 1 ns after SEN rises or as the latches fire. The access and margin benches run
+  on a 0.15 ns step limit, on which they get through the latch firing that stalled them at sf_cold.
+- The first reads after VDDL returns are wrong at four corners, because OK from vddl_ok takes 60 to
+  83 ns to rise and the first read runs with the level shifters half enabled.
 
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
 ![Sawyer-Tower loop](doc/fe_loop.png)
 
-Every figure above comes from a simulation of the transistor schematic. No layout is drawn yet, so
-no figure is from an extracted netlist, and no model exists yet.
 
 ## Pins
 

@@ -37,6 +37,9 @@ stayed within their resolution.
 | second-order Gear with a 2 ns step limit, in place of the damped trapezoidal rule on 0.3 ns | access, tt and sf_cold, design before the hold delay, six runs at a time | 108.8 and 158.4 CPU-s | 109.9 and 163.5 CPU-s | t_access_ns within 0.09 ns; with the hold delay the access bench stopped at ss_cold with Gear, so the plain decks keep the trapezoidal rule |
 | the same | threshold read, tt, three runs each way | median 13.37 CPU-s | 14.59 CPU-s (ratio 1.09) | line levels within 1.7 mV of a run on a 100 times tighter tolerance, against up to 14 mV; kept for the command benches on the branch `sense-hold-delay` |
 | vntol 10 uV in place of 1 uV, with Gear | threshold read, tt, three runs each way | | ratio 0.985 | the same decisions in the 62 of 63 reads that ran through; stalls went on, so not kept |
+| four parts of 32 cycles from stated arrays, side by side, in place of one 128-cycle run | patterns_tt, tt, single signoff sim runs | one run of about 70 CPU-minutes | four parts, 79.4 CPU-minutes in all, 23.4 minutes of wall time | 0 of 512 bits wrong, 10.05 MHz; the CPU time stays, the longest run falls to a quarter |
+| start states on every level shifter's latch (.nodeset) | access, tt, single signoff sim runs | 23.2624 ns | 23.2624 ns | same t_access_ns; the iteration counts were not compared |
+| 0.15 ns step limit in place of 0.3 ns, access and margin only | access, sf_cold, this design | stall at 132.7 ns | 25.10 ns, every bit right | kept, because 0.3 ns stalled; the CPU cost was not compared |
 
 The KLU-only lever was not applied to the sense slice, where it took more operating-point
 iterations and other timepoints.
@@ -46,55 +49,47 @@ the final sense latch the typical pattern run stopped with "timestep too small" 
 into the 33rd cycle, as that write began, so the pattern runs are back to separate write and read
 cycles (128).
 
-## The CI run
-
-The whole CI run of this design (`bash .ci/run` on a fresh clone, 8 cores) ran the read-modify-write
-pattern runs, whose typical run stopped at 3.22 us and whose trimmed runs stopped at their operating
-points or trim reads, so their times below are short. The minutes of each bench's runs come from the
-times of their run folders, one ngspice thread a run, so they stand for CPU-minutes.
-
-| bench | runs | CPU-minutes | longest run |
-|---|---|---|---|
-| `threshold` | 30 of 40 when counted | 204 (about 6.8 a sample) | 11.7 |
-| `patterns_tt` | 1 | 24.5, stopped at cycle 33 | 24.5 |
-| `patterns_trim` | 5 | 27.2, every run stopped early | 7.8 |
-| `margin` | 5 | 8.6 | 2.6 |
-
-The 128-cycle pattern runs cost about 33 CPU-seconds a cycle, about 70 CPU-minutes each. With the
-40 threshold samples (about 270 CPU-minutes), the typical pattern run, the history bench at two
-corners (about 30) and the short benches (about 110, the power-up bench at five corners the largest),
-a CI run whose trimmed pattern runs stop early needs about 500 CPU-minutes. That is about 65 to 75
-minutes on 8 cores and about 250 minutes on 2 cores, over the 120 minutes that CI may take there.
-A trimmed pattern run that converges adds about 70 CPU-minutes for each corner. The threshold
-samples are now the largest share, because each takes 15 to 23 slice reads.
-
 ## The CI run of this design
 
-A whole CI run of this design (`bash .ci/run` on a clean clone, 8 cores, empty HOME) passed in
-5,309 s (88.5 minutes) with 37,431 CPU-seconds of user time (624 CPU-minutes). Its trimmed
-pattern runs at ff_hot, sf_cold and tt stopped early, as before, and the run at ss_cold was the
-last to end. That is about 312 minutes on 2 cores, over the 120 that CI may take there.
+A whole CI run of this design (`bash .ci/run` on a clean clone, 8 cores, empty HOME) ended with
+exit 0 and both configurations SIGNOFF OPEN after 7,405 s (123.4 minutes), with 770.5 CPU-minutes of
+user and system time. That is over the 120 minutes that CI may take, and over the 90 that we budget.
+On 2 cores it would take at least 385 minutes. One ngspice process more (the crossed corners of
+`doc/corners.md`) shared the machine for its first hour. The minutes of each bench below are the CPU time of its ngspice processes, read from
+`/proc` every 10 s. Processes that ended in the first 11 minutes were not read (about 20 trim reads
+and the first threshold reads), so the table sums to less than the run's total.
 
-## A CI run of the hold-delay branch
+| bench | runs | CPU-minutes | longest run, CPU-minutes |
+|---|---|---|---|
+| `threshold` | 40 | 250.0 | 11.7 |
+| `patterns_trim` | 5 (ss_cold, sf_cold and ff_hot stopped early) | 193.2 read, tt and fs_hot | 111.4 (four parts, tt) |
+| `patterns_tt` | 1 (four parts) | 105.9 | 105.9 |
+| `history` | 2 | 35.8 | 18.1 |
+| `decoder` | 5 | 28.2 | 6.4 |
+| `powerup` | 5 | 21.7 | 5.0 |
+| `access` | 5 | 16.1 | 5.0 |
+| `supply` | 1 | 6.0 | 6.0 |
+| `margin` | 5 | 4.2 read | 4.2 |
+| read in all | | 661.1 | |
 
-The branch `sense-hold-delay` (hold latches loaded 3 ns after LEN, modify cycles, pattern runs in
-two parts of 48 cycles retried on half the step after a stall, and a run on Sparse where KLU's
-operating point fails) was run as a whole CI on a clean clone on 8 cores and stopped after 52
-minutes. By then four of the six pattern runs had stalled in their first part and restarted it on a
-0.15 ns step, at about 63 CPU-seconds a cycle on the loaded machine against about 45 on 0.3 ns, and
-only 18 of the 40 threshold samples had started, on the two cores that the pattern runs left. With
-all five trimmed pattern runs running to their end, and their retries, that run was heading for
-about 900 CPU-minutes and about 140 minutes on 8 cores, so the branch is not in this design.
+A pattern part costs 24 to 28 CPU-minutes, about 45 to 50 CPU-seconds a cycle, on a machine that
+ran 20 to 26 ngspice processes on its 8 cores. signoff started the benches in the order of their
+first rows, the locked rows first, so the history bench started 95 minutes into the run, behind
+the 40 threshold samples, and ran alone at the end for 25 minutes. Its three history searches now
+run side by side after the reference search, and its row stands first among the project rows, so
+it starts right after the supply bench. Those two changes were made after this run, so their
+effect on the whole run is not measured. A single `signoff sim` run of the history bench at tt
+with them is quoted in the design notes.
 
-## A CI run of the hold delay with Gear
+The 90-minute budget is missed. The largest shares are the threshold samples (6.3 CPU-minutes a
+sample, against the 4 that the plan books) and the pattern parts. The levers left are one ngspice
+process a threshold sample and a step limit looser than 0.3 ns in the pattern parts, which needs a
+decision that gives the same bits on every step (the access bench at sf_cold stalled on 0.3 ns
+with this design, so the access and margin benches run on 0.15 ns).
 
-A whole CI run of the branch `sense-hold-delay` at its commit 124ee1a (hold delay, Gear in the
-command benches; `bash .ci/run` on a clean clone, 8 cores, empty HOME) ended with exit 0 and both
-configurations SIGNOFF OPEN, after 7,526 s (125.4 minutes), with 51,782 CPU-seconds of user time
-(863 CPU-minutes). That is over the 120 minutes that CI may take, so that design is not landed. The
-five trimmed pattern benches and the typical one held six of signoff's eight job slots for most of
-the run, each with two ngspice runs side by side, so the threshold samples ran two at a time for the
-first hour, and the history bench started only after 103 minutes and set the end. Five pattern runs
-stalled and ran again with the trapezoidal rule (about 35 CPU-minutes each): both at ff_hot, whose
-reruns ran through, and both at sf_cold and one at ss_cold, whose reruns stalled too. On 2 cores the
-run would take over seven hours.
+## Earlier CI runs
+
+The CI run of the design before this one (the last landed) passed in 5,309 s (88.5 minutes) with
+624 CPU-minutes; its trimmed pattern runs at ff_hot, sf_cold and tt stopped at their operating
+points. A CI run of the earlier hold-delay branch took 7,526 s (125.4 minutes) and 863 CPU-minutes
+and did not land.
