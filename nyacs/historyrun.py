@@ -1,5 +1,4 @@
 import os
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -65,12 +64,7 @@ def main():
 
 
 def cli():
-    # WaveformError, PolarityError and SearchError are ValueErrors, as are a bad trim code and a
-    # search that cannot start.
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError, OSError) as error:
-        sys.exit(f"history: {error}")
+    ngspice.run_bench(main, "history")
 
 
 if __name__ == "__main__":

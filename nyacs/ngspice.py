@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -70,3 +71,13 @@ def run(lines, folder, name, expect=(), on_line=None, on_start=None):
     if missing:
         raise SimulationError(f"{log}: no figure {', '.join(missing)}")
     return figures
+
+
+def run_bench(main, bench):
+    """Runs a command bench's main and exits non-zero, naming the bench, on any failure it can report.
+    WaveformError, PolarityError and SearchError are ValueErrors, as are a bad trim code, a Q at
+    neither rail and a search that cannot start."""
+    try:
+        main()
+    except (SimulationError, ValueError, OSError) as error:
+        sys.exit(f"{bench}: {error}")

@@ -1,7 +1,6 @@
 """The four patterns written and read back in four parts, each from the stated array of the pattern before."""
 
 import os
-import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -125,11 +124,7 @@ def main():
 
 
 def cli():
-    # A bad trim code is a ValueError.
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError, OSError) as error:
-        sys.exit(f"patterns_tt: {error}")
+    ngspice.run_bench(main, "patterns_tt")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Column thresholds on the sense slice, before and after a trim taken at 25 C and 3.3 V."""
 
 import os
-import sys
 from pathlib import Path
 
 from . import cycle, deck, ngspice, threshold
@@ -159,12 +158,7 @@ def main():
 
 
 def cli():
-    # WaveformError, PolarityError and SearchError are ValueErrors, as are a bad trim code and a
-    # search that cannot start.
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError, OSError) as error:
-        sys.exit(f"threshold: {error}")
+    ngspice.run_bench(main, "threshold")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """Trimmed pattern run: trim at 25 C and 3.3 V on the corner's process, then the four patterns in four parts."""
 
 import os
-import sys
 from pathlib import Path
 
 from . import cycle, deck, ngspice, patternrun, threshold
@@ -59,11 +58,7 @@ def main():
 
 
 def cli():
-    # A Q at neither rail (WaveformError) and a bad trim code are both ValueErrors.
-    try:
-        main()
-    except (ngspice.SimulationError, ValueError, OSError) as error:
-        sys.exit(f"patterns_trim: {error}")
+    ngspice.run_bench(main, "patterns_trim")
 
 
 if __name__ == "__main__":

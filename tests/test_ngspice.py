@@ -115,3 +115,16 @@ def test_started_process_is_handed_on_and_a_failed_run_keeps_its_log(monkeypatch
         ngspice.run(["title", ".end"], tmp_path, "deck", ["errors"], on_start=seen.append)
     assert seen == started and len(seen) == 1
     assert failure.value.stalled and STALL in failure.value.log
+
+
+@pytest.mark.parametrize("failure", [ngspice.SimulationError("stalled"), ValueError("Q at neither rail"), OSError("no table")])
+def test_bench_failure_exits_with_the_bench_name(failure):
+    def main():
+        raise failure
+    with pytest.raises(SystemExit) as done:
+        ngspice.run_bench(main, "history")
+    assert str(done.value) == f"history: {failure}"
+
+
+def test_bench_that_runs_through_does_not_exit():
+    ngspice.run_bench(lambda: None, "history")
