@@ -38,6 +38,7 @@ stayed within their resolution.
 | the same | threshold read, tt, three runs each way | median 13.37 CPU-s | 14.59 CPU-s (ratio 1.09) | line levels within 1.7 mV of a run on a 100 times tighter tolerance, against up to 14 mV; kept for the command benches on the branch `sense-hold-delay` |
 | vntol 10 uV in place of 1 uV, with Gear | threshold read, tt, three runs each way | | ratio 0.985 | the same decisions in the 62 of 63 reads that ran through; stalls went on, so not kept |
 | four parts of 32 cycles from stated arrays, side by side, in place of one 128-cycle run | patterns_tt, tt, single signoff sim runs | one run of about 70 CPU-minutes | four parts, 79.4 CPU-minutes in all, 23.4 minutes of wall time | 0 of 512 bits wrong, 10.05 MHz; the CPU time stays, the longest run falls to a quarter |
+| the three history searches side by side after the reference search | history, tt | about 25 minutes of wall time (CI run) | 12.7 minutes, 24.4 CPU-minutes | same figures and reads |
 | start states on every level shifter's latch (.nodeset) | access, tt, single signoff sim runs | 23.2624 ns | 23.2624 ns | same t_access_ns; the iteration counts were not compared |
 | 0.15 ns step limit in place of 0.3 ns, access and margin only | access, sf_cold, this design | stall at 132.7 ns | 25.10 ns, every bit right | kept, because 0.3 ns stalled; the CPU cost was not compared |
 
@@ -79,7 +80,7 @@ the 40 threshold samples, and ran alone at the end for 25 minutes. Its three his
 run side by side after the reference search, and its row stands first among the project rows, so
 it starts right after the supply bench. Those two changes were made after this run, so their
 effect on the whole run is not measured. A single `signoff sim` run of the history bench at tt
-with them is quoted in the design notes.
+with them took 12.7 minutes of wall time and 24.4 CPU-minutes, partly beside the end of the CI run, and gave the CI run's figures (0.14, 9.30 and 7.26 mV in 43 reads, two of them run again).
 
 The 90-minute budget is missed. The largest shares are the threshold samples (6.3 CPU-minutes a
 sample, against the 4 that the plan books) and the pattern parts. The levers left are one ngspice
