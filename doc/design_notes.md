@@ -387,6 +387,9 @@ runs once more on Sparse, which its log and the bench's error output name. With 
 the access bench at tt gave the same t_access_ns (23.2624 ns, single signoff sim runs before and
 after). In a single run of the trimmed pattern bench at sf_cold, the first of its four parts still
 found no operating point on KLU, and Sparse found one.
+In the CI run of this design the access and margin decks, plain decks with no second run, found
+their operating point only through ngspice's transient fallback at some corners, which signoff
+notes, and still met their rows. A plain deck has no run on Sparse yet.
 
 ## A write against a held latch stopped the run
 The pattern runs first read one pattern and wrote the next in the same cycle, with WE overpowering
