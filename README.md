@@ -101,7 +101,7 @@ samples now finishes with no crossed decision. The clamp replicas, NB and the co
 bias lines of their own. The pattern runs go in four parts of 32 cycles, each from the stated array
 of the pattern before, side by side. These problems stay open, each described in
 `doc/design_notes.md`:
-- At ss_cold the trimmed threshold reaches 37.84 mV, because the trim taken on the ss process ends
+- At ss_cold the trimmed threshold reaches 37.84 mV, where the trim taken on the ss process ends
   at code 15, the top of its range, in most columns. The steered trim sources of the plan are not
   built yet.
 - The threshold after a cold start of the bias lines misses the history row (figures above).
