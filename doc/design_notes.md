@@ -472,6 +472,13 @@ with "timestep too small" at 330.3 ns at tt, 31.8 ns into the fourth read, where
 The same deck on second-order Gear ran through with every bit right and 222.3 uA (single signoff sim
 run, schematic), so the supply bench now uses Gear, as it did on the earlier hold-delay branch. The
 waveforms of that stall were not saved, so its cause is not written here.
+On the merged design the access and margin benches also stopped at sf_cold, at 132.7 ns, 33.2 ns
+into the second read, and a variant without the level shifters' start states stopped at the same
+time. The access deck on a 0.15 ns step limit ran through (25.10 ns, every bit right), so the access
+and margin benches now use 0.15 ns, and both met their rows at all five corners in the CI run. In
+the same CI run the trimmed pattern bench stopped in a trim read at 21.3 ns (ss_cold) and 21.0 ns
+(sf_cold), about 1 ns after SEN, and in the first cycle of a part at 31.9 ns (ff_hot). None of
+these stalls' waveforms were saved, so no cause is written here.
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
