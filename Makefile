@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 PIP := PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check
 
-.PHONY: all build packages plot-packages benches test pytest signoff demo plots gmid untrim corners clean
+.PHONY: all build packages plot-packages benches test pytest signoff demo plots sense-plots gmid untrim corners steps clean
 
 all: build
 
@@ -53,12 +53,20 @@ plots: build plot-packages build/sim/fe_loop-tt/fe_loop.txt
 build/sim/fe_loop-tt/fe_loop.txt: benches/fe_loop.sp build/osdi/fecap.osdi
 	scripts/spice $< > /dev/null
 
+# The read and threshold figures of the datasheet, from the spec folder that make test leaves.
+sense-plots: plot-packages
+	$(PYTHON) scripts/sense_plots.py build/signoff/nyacs/spec
+
 gmid: packages
 	$(PYTHON) scripts/gmid.py
 
 # Each block's shortest bench at the crossed corners, outside CI.
 corners: build
 	$(PYTHON) scripts/crossed_corners.py
+
+# The access bench at 0.3 and 0.5 ns step limits against its own 0.15 ns, every corner, outside CI.
+steps: build
+	$(PYTHON) scripts/step_check.py
 
 # The untrimmed patterns at every corner, outside CI: the typical pattern bench at each corner.
 untrim: build

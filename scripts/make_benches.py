@@ -44,19 +44,23 @@ def margin():
                 body += keep("one", f"{name} - vref{index}", "lt")
             else:
                 body += keep("zero", f"vref{index} - {name}", "lt")
+    lines_saved = ["v(xnyacs.sen_hv)", "v(xnyacs.xcols.rbl)"] + [f"v(xnyacs.xcols.bl{column})" for column in range(8)]
     body += [
         'echo "v1_minus_vref = $&one"',
         'echo "vref_minus_v0 = $&zero"',
         'echo "errors = $&errors"',
+        # the datasheet's bitline plot
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata bitlines.txt " + " ".join(lines_saved),
     ]
-    save = ["v(vddl)", "v(vdda)", "v(xnyacs.sen_hv)", "v(xnyacs.xcols.rbl)"]
-    save += [f"v(xnyacs.xcols.bl{column})" for column in range(8)] + [f"v(q{column})" for column in range(8)]
+    save = ["v(vddl)", "v(vdda)"] + lines_saved + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS read margins as the converters take the lines, checkerboard and inverse rows")
     lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(2 * cycle.PERIOD_NS, most_step_ns=deck.FINE_STEP_NS)
     return lines + control(body, save)
 
 
-def access():
+def access(most_step_ns=deck.FINE_STEP_NS):
     # Every column toggles between the reads, so each Q edge of both signs is timed.
     accesses = [Access("read", row, cycle.CHECKERBOARD[row]) for row in (0, 1, 0)]
     waves = cycle.stimulus(accesses)
@@ -77,7 +81,7 @@ def access():
     body += ["let t_access_ns = worst * 1e9", 'echo "t_access_ns = $&t_access_ns"', 'echo "errors = $&errors"']
     save = ["v(vddl)", "v(vdda)", "v(xnyacs.wl0)", "v(xnyacs.wl1)"] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS read access, wordline rise to latched data, both data values")
-    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(3 * cycle.PERIOD_NS, most_step_ns=deck.FINE_STEP_NS)
+    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(3 * cycle.PERIOD_NS, most_step_ns=most_step_ns)
     return lines + control(body, save)
 
 
