@@ -119,6 +119,12 @@ def stimulus(accesses, trim_codes=None, start_ns=0.0):
                 on = OVERWRITE_REFERENCE[0]
             waves.level(name, base + on, 1)
             waves.level(name, base + off, 0)
+            # the decoded lines of the row, for benches that drive the array without its decoder
+            if name in ("WLE", "PLE"):
+                line = f"{name[:2]}{access.row}"
+                waves.points.setdefault(line, [(0.0, 0)])
+                waves.level(line, base + on, 1)
+                waves.level(line, base + off, 0)
         if access.kind == "write":
             waves.level("WE", base + WRITE[0], 1)
             waves.level("WE", base + WRITE[1], 0)

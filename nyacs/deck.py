@@ -187,14 +187,16 @@ STROBE_OHMS = 1000  # a level shifter's output stage
 ROW_DRIVER_OHMS = 300  # the row decoder's WL and PL drivers
 
 
-def sense_slice(waves, rows, codes, vovr, row=0):
-    """The column block alone, its VDDA-level strobes and one row's WL and PL driven from the bench."""
+def sense_slice(waves, rows, codes, vovr):
+    """The column block alone, its VDDA-level strobes and the WL and PL of every row that the
+    accesses address driven from the bench."""
     codes = cycle.check_codes(codes)
-    cycle.check_row(row)
+    driven = [f"{line}{row}" for row in range(cycle.ROWS) for line in ("WL", "PL") if f"{line}{row}" in waves.points]
+    if not driven:
+        raise ValueError("the accesses address no row")
     lines = ["", "* SUPPLIES", "Vvdda vdda 0 dc {vdd}", "Vvddl vddl 0 dc {vddl}", "", "* STROBES AT VDDA"]
-    driven = {"WLE": f"wl{row}", "PLE": f"pl{row}"}
-    for name in SLICE_STROBES + ["WLE", "PLE"] + cycle.DATA:
-        node = driven.get(name, name.lower())
+    for name in SLICE_STROBES + driven + cycle.DATA:
+        node = name.lower()
         ohms = ROW_DRIVER_OHMS if name in driven else STROBE_OHMS
         lines.append(f"Vdrv_{node} {node}_drv 0 {waves.pwl(name, high='{vdd}')}")
         lines.append(f"Rdrv_{node} {node}_drv {node} {ohms}")
@@ -208,7 +210,7 @@ def sense_slice(waves, rows, codes, vovr, row=0):
     lines += ["", "* OUTPUT LOADS"] + [f"Cload_q{column} q{column} 0 {Q_LOAD_FF}f" for column in range(8)]
     nodes = []
     for port in SLICE_PORTS:
-        if port == "VSS" or (port[:2] in ("WL", "PL") and port not in (f"WL{row}", f"PL{row}")):
+        if port == "VSS" or (port[:2] in ("WL", "PL") and port not in driven):
             nodes.append("0")
         else:
             nodes.append(port.lower())

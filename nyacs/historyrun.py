@@ -32,12 +32,14 @@ def main():
     # HISTORIES
     # The reference history is a previous threshold read that every column decides as a 1. The
     # others start after the opposite decision, and with the bias lines at 0 V and at VDDA. A start
-    # at a rail is a power-up, so those reads follow the power-up wait.
+    # at a rail is a power-up, so those reads follow the power-up wait. The previous reads address
+    # row 1, because a read leaves its own row's cells about 10 mV lower for the next read of it, and
+    # row 0 must be as untouched after them as after a power-up.
     centre = read.reference
-    reference = flips(slice_, centre, before=[Access("threshold", 0, check=False)], before_levels=[centre + AWAY_V])
+    reference = flips(slice_, centre, before=[Access("threshold", 1, check=False)], before_levels=[centre + AWAY_V])
     centre = sum(reference) / len(reference)
     histories = {
-        "after_zeros": dict(before=[Access("threshold", 0, check=False)], before_levels=[centre - AWAY_V]),
+        "after_zeros": dict(before=[Access("threshold", 1, check=False)], before_levels=[centre - AWAY_V]),
         "cold_0v": dict(before=POWER_UP_WAIT, start_levels={node: 0 for node in HELD}),
         "cold_vdda": dict(before=POWER_UP_WAIT, start_levels={node: f"{vdda:.3f}" for node in HELD}),
     }
