@@ -14,6 +14,8 @@ import make_benches  # noqa: E402
 from nyacs import deck  # noqa: E402
 
 FOLDER = ROOT / "build" / "steps"
+OUT = FOLDER / "runs"
+CORES = 5
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 LOOSER_NS = [0.3, 0.5]
 Q_FIGURE = re.compile(r"^(q\d_\d)\s*=\s*(\S+)$")
@@ -33,8 +35,11 @@ def read_bits(log):
     log = Path(log)
     if not log.is_file():
         raise StepError(f"{log}: missing")
+    text = log.read_text()
+    if "too small" in text or "simulation(s) aborted" in text:
+        raise StepError(f"{log}: the run stopped before its end")
     levels, bits = [], {}
-    for line in log.read_text().splitlines():
+    for line in text.splitlines():
         line = line.strip()
         if found := LEVEL.match(line):
             levels.append(float(found.group(1)))
@@ -63,10 +68,10 @@ def configuration():
     return "\n".join(lines)
 
 
-def run(config, bench, corner):
-    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner], cwd=ROOT,
-                          stdin=subprocess.DEVNULL)
-    return done.returncode == 0
+def run(config, benches, corners, cores):
+    """Every bench at every corner in one signoff sim, whose own verdict is not used here."""
+    subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), *benches, "--corner", ",".join(corners),
+                    "-j", str(cores), "--out", str(OUT.relative_to(ROOT))], cwd=ROOT, stdin=subprocess.DEVNULL)
 
 
 def main():
@@ -80,35 +85,23 @@ def main():
     config = FOLDER / "steps.toml"
     config.write_text(configuration())
 
+    benches = {deck.FINE_STEP_NS: "access"} | {step: bench_name(step) for step in LOOSER_NS}
+    run(config, list(benches.values()), corners, CORES)
     rows, failed = [], False
     for corner in corners:
-        logs = {}
-        for step, bench, config_name in [(deck.FINE_STEP_NS, "access", "signoff/nyacs.toml")] + [
-                (step, bench_name(step), str(config.relative_to(ROOT))) for step in LOOSER_NS]:
-            print(f"== {bench} at {corner}", flush=True)
-            name = "nyacs" if bench == "access" else "steps"
-            ok = run(ROOT / config_name, bench, corner)
-            log = ROOT / "build" / "signoff" / f"{name}.sim.{bench}" / "spec" / bench / corner / "run.log"
-            kept = FOLDER / f"{bench}.{corner}.log"
-            if log.is_file():
-                kept.write_text(log.read_text())
-            logs[step] = kept if ok else None
-        try:
-            reference = read_bits(logs[deck.FINE_STEP_NS]) if logs[deck.FINE_STEP_NS] else None
-        except StepError as error:
-            reference, failed = None, True
-            print(f"step check: {error}")
+        bits = {}
+        for step, bench in benches.items():
+            try:
+                bits[step] = read_bits(OUT / "spec" / bench / corner / "run.log")
+            except StepError as error:
+                bits[step] = None
+                print(f"step check: {error}")
         for step in LOOSER_NS:
-            if reference is None or logs[step] is None:
+            if bits[deck.FINE_STEP_NS] is None or bits[step] is None:
                 rows.append((corner, step, "no result"))
                 failed = True
                 continue
-            try:
-                changed = differences(reference, read_bits(logs[step]))
-            except StepError as error:
-                rows.append((corner, step, str(error)))
-                failed = True
-                continue
+            changed = differences(bits[deck.FINE_STEP_NS], bits[step])
             rows.append((corner, step, "same bits" if not changed else f"{len(changed)} bits differ: "
                          + " ".join(changed)))
             failed = failed or bool(changed)

@@ -23,7 +23,8 @@ def test_bits_known(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["", LOG.replace("vddl_level", "vdda_level"), LOG.replace("5.0e-01", "nan"),
-                                  "vddl_level = 1.2\n"])
+                                  "vddl_level = 1.2\n",
+                                  LOG + "doAnalyses: TRAN:  Timestep too small; time = 1.3e-07\n"])
 def test_bits_garbled(tmp_path, text):
     log = tmp_path / "run.log"
     log.write_text(text)
