@@ -183,6 +183,8 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While rows 
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |
 | `make corners` | the access, decoder and block benches at the crossed corners of `doc/corners.md`, outside CI |
 | `make gmid` | writes the gm/ID tables in `doc/gmid/` again |
+| `make sense-plots` | after `make test`, draws the bitlines of the worst margin corner and the 40 threshold samples from its run |
+| `make steps` | the access bench on 0.3 and 0.5 ns step limits against its own 0.15 ns, every corner, outside CI |
 
 CI (`.ci/run`) installs the Python packages and runs `make test`. The untrimmed patterns at every
 corner (a stretch row) are left to `make untrim` because they would add about four CPU-hours to
@@ -198,4 +200,4 @@ CI, and `make untrim` has not been run yet.
 | `scripts/` | bench and table generators, the standalone simulation wrapper |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design notes, CPU time, gm/ID tables |
-| `tests/` | pytest tests and their inputs in `tests/cases/` |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
