@@ -416,8 +416,11 @@ A threshold read forces the data lines from VOVR, so there the reference cells' 
 shift of the threshold. On the branch `sense-hold-delay` the history bench therefore puts its
 previous read on row 1 and reads row 0, so that the row read is in the same state in every history:
 untouched, as after a power-up, which is the normal case for a passive tag, and the slice bench
-drives the wordline and plate line of each row that its accesses address. This design's history
-bench still reads the same row twice.
+drives the wordline and plate line of each row that its accesses address. This design now does the
+same. In the CI run before the change the cold starts read RBL at 930.06 mV and the reads after a
+previous read of row 0 at 919.75 mV (tt, saved tables), and the worst shift was 9.30 mV. With the
+previous reads on row 1 a single history run at tt gave 0.30 mV after zeros, -0.72 mV from 0 V and
+-1.74 mV from VDDA (signoff sim run, schematic). The run at ss_cold has not been made.
 
 ## Stalls as the latches fire (open)
 In the CI run of the branch that first carried the hold delay, four of six 48-cycle pattern runs
@@ -479,6 +482,41 @@ and margin benches now use 0.15 ns, and both met their rows at all five corners 
 the same CI run the trimmed pattern bench stopped in a trim read at 21.3 ns (ss_cold) and 21.0 ns
 (sf_cold), about 1 ns after SEN, and in the first cycle of a part at 31.9 ns (ff_hot). None of
 these stalls' waveforms were saved, so no cause is written here.
+
+## A write fought the equalizers (open here)
+The trimmed pattern bench stopped at ff_hot 31.9 ns into the first cycle of its third part, which
+writes all ones. We ran that part's deck again to 33 ns with every node saved (schematic, codes of
+that run). WE rose at 28.5 ns, while the level-shifted CLAMP was still falling and CLAMPD held the
+equalizers on until about 30 ns, so the write drivers pulled SENP to ground and DATA with it through
+the equalizer: at 29.9 ns SENP0 was 0.09 V, DATA0 0.17 V and M 0.34 V. With nothing left to raise
+DATA, all eight latches fired at 31 ns from both nodes near ground, their PMOS pairs fully on
+against the write drivers, and the step fell to 4e-22 s as LEN crossed 1.6 V. The level-shifted
+CLAMPD falls at 30.2 ns at sf_cold and 30.5 ns at ss_cold (margin decks, 0.3 V crossing). With WE
+from 30 ns the same deck wrote SENP0 to ground at 31 ns with DATA0 held at 0.98 V, and the whole part
+then ran at ff_hot, read 0 of 128 bits wrong and took 19.7 CPU-minutes (single ngspice run of the
+saved deck). That timing is on the branch `sense-steer` and not in this design, because the
+typical pattern bench, a met row, has not been run with it at tt.
+
+## The steered sense path (branch `sense-steer`, not landed)
+The branch `sense-steer` carries the sense repairs of the plan's section "Sense decision" that did
+not land here, with their notes:
+- The copies run from an enable at PRE's fall into the clamp level M of their latch and are steered
+  to SENP at SEN, the trim sources run all the time and each bit joins its source to the steered
+  node or to ground, and the trim bias is fed from NB. LSB 3.8 mV (tt) and 3.4 mV (ss_cold).
+- `ov_select` forces only the data lines whose D is 1, and a coupling bench carries the row
+  `column_coupling`.
+- The threshold bench runs a sample in one ngspice process, 11 reads a sample.
+- WE from 30 ns, trim reads run again after a stall, and a planted fault in the copy's steering.
+In two CI runs of that design on this machine, both stopped before their end because neither could
+finish within this session, the trimmed threshold at ss_cold came to 1.80 to 6.72 mV in the four
+samples that finished (37.84 mV here), every margin was 392.0 to 413.3 mV, and the trimmed pattern
+bench read 0 of 512 bits wrong at fs_hot. Its parts stalled at ss_cold (1.72 us into part 0) and at
+sf_cold (39.1 ns into part 0). The first of these runs also carried a new `vddl_ok`, kept on the
+branch `vddl-ok-hysteresis`, which met the power-up rows at every corner on its own but left the
+static-supply decks without an operating point at tt (the margin deck by gmin and source stepping,
+and a part of the typical pattern bench on KLU and Sparse). With the landed `vddl_ok` swapped in,
+the same margin deck found its operating point in 12.6 CPU-s. A whole CI run of the branch was
+estimated at about 900 to 1,000 CPU-minutes, close to CI's 120 minutes, so it did not land.
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
