@@ -507,8 +507,8 @@ not land here, with their notes:
   `column_coupling`.
 - The threshold bench runs a sample in one ngspice process, 11 reads a sample.
 - WE from 30 ns, trim reads run again after a stall, and a planted fault in the copy's steering.
-In two CI runs of that design on this machine, both stopped before their end because neither could
-finish within this session, the trimmed threshold at ss_cold came to 1.80 to 6.72 mV in the four
+In two CI runs of that design on this machine, the first stopped after the operating-point
+failures below and the second because it could not finish within the session, the trimmed threshold at ss_cold came to 1.80 to 6.72 mV in the four
 samples that finished (37.84 mV here), every margin was 392.0 to 413.3 mV, and the trimmed pattern
 bench read 0 of 512 bits wrong at fs_hot. Its parts stalled at ss_cold (1.72 us into part 0) and at
 sf_cold (39.1 ns into part 0). The first of these runs also carried a new `vddl_ok`, kept on the
