@@ -104,12 +104,20 @@ of the pattern before, side by side. These problems stay open, each described in
 - At ss_cold the trimmed threshold reaches 37.84 mV, where the trim taken on the ss process ends
   at code 15, the top of its range, in most columns. The steered trim sources of the plan are not
   built yet.
-- The threshold after a cold start of the bias lines misses the history row (figures above).
+- The threshold after a cold start of the bias lines misses the history row (figures above). The
+  previous reads of the history bench now address another row than the one searched, because a
+  read leaves its own row's cells lower for the next read of it. A single run at tt then gave
+  at most 1.74 mV (design notes).
 - At ss_cold, sf_cold and ff_hot the trimmed pattern bench stops with "timestep too small", in a
   trim read about 1 ns after SEN rises or as the latches fire. The access and margin benches run
   on a 0.15 ns step limit, on which they get through the latch firing that stalled them at sf_cold.
 - The first reads after VDDL returns are wrong at four corners, because OK from vddl_ok takes 60 to
   83 ns to rise and the first read runs with the level shifters half enabled.
+
+The steered sense path of the plan, the overwrite select with its coupling bench and a
+one-process threshold bench are on the branch `sense-steer`, and a `vddl_ok` with hysteresis
+through its buffer on `vddl-ok-hysteresis`. Neither has passed a whole CI run yet (design notes,
+"The steered sense path").
 
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
