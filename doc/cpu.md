@@ -88,6 +88,22 @@ process a threshold sample and a step limit looser than 0.3 ns in the pattern pa
 decision that gives the same bits on every step (the access bench at sf_cold stalled on 0.3 ns
 with this design, so the access and margin benches run on 0.15 ns).
 
+## CI runs of the branch `sense-steer`
+
+The landed design passed CI on its own machine in 5,158 s (86.0 minutes). Two whole CI runs of the
+branch `sense-steer` were started on this machine (8 cores, clean clone, empty HOME) and stopped
+before their end, so they give no total. The first, with the new `vddl_ok`, was stopped after 62
+minutes, when its static-supply decks had lost their operating points (design notes). By then its
+ngspice processes had used 500.8 CPU-minutes, 334.0 of them in the trimmed pattern bench, whose trim
+reads each spent 5 to 18 minutes before their operating points failed. The second, with the landed
+`vddl_ok`, used 341.1 CPU-minutes in its first 43.5 minutes (7.8 CPU-minutes a minute): 219.1 in
+the trimmed pattern bench, 73.8 in the typical one, 34.4 in 5 threshold samples and 13.9 in the five
+margin runs. With four of the five trimmed pattern runs going through all their parts, the coupling
+bench (45 CPU-minutes), the planted fault (about 17) and one-process threshold samples (about 4.3
+CPU-minutes each), we estimate the branch's whole run at 900 to 1,000 CPU-minutes, about 115 to 130
+minutes here and close to CI's 120 minutes on its own machine. The branch needs a cut of that order
+before it can land. On 2 cores it would take at least 450 minutes.
+
 ## Earlier CI runs
 
 The CI run of the design before this one (the last landed) passed in 5,309 s (88.5 minutes) with
