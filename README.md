@@ -119,6 +119,15 @@ one-process threshold bench are on the branch `sense-steer`, and a `vddl_ok` wit
 through its buffer on `vddl-ok-hysteresis`. Neither has passed a whole CI run yet (design notes,
 "The steered sense path").
 
+The read at the worst margin corner and the 40 threshold samples, drawn by `make sense-plots`
+(schematic). The bitlines come from a `signoff sim` run of the margin bench at the five corners on
+this design, and the thresholds from the threshold bench of the CI run in the table above. Both
+were drawn from those runs' folders; the next `make test` draws them from its own run.
+
+![Bitlines of a read at ss_cold](doc/read_bitlines.png)
+
+![Trimmed and untrimmed thresholds of the 40 samples](doc/thresholds.png)
+
 The Sawyer-Tower loop of the ferroelectric model (10 nF, 1 kHz, 3 V) is drawn by `make plots`:
 
 ![Sawyer-Tower loop](doc/fe_loop.png)
