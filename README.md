@@ -106,8 +106,8 @@ of the pattern before, side by side. These problems stay open, each described in
   built yet.
 - The threshold after a cold start of the bias lines misses the history row (figures above). The
   previous reads of the history bench now address another row than the one searched, because a
-  read leaves its own row's cells lower for the next read of it. A single run at tt then gave
-  at most 1.74 mV (design notes).
+  read leaves its own row's cells lower for the next read of it. Single runs then gave at most
+  1.74 mV at tt and 10.47 mV at ss_cold, from a cold start at VDDA (design notes).
 - At ss_cold, sf_cold and ff_hot the trimmed pattern bench stops with "timestep too small", in a
   trim read about 1 ns after SEN rises or as the latches fire. The access and margin benches run
   on a 0.15 ns step limit, on which they get through the latch firing that stalled them at sf_cold.

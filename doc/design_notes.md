@@ -420,7 +420,9 @@ drives the wordline and plate line of each row that its accesses address. This d
 same. In the CI run before the change the cold starts read RBL at 930.06 mV and the reads after a
 previous read of row 0 at 919.75 mV (tt, saved tables), and the worst shift was 9.30 mV. With the
 previous reads on row 1 a single history run at tt gave 0.30 mV after zeros, -0.72 mV from 0 V and
--1.74 mV from VDDA (signoff sim run, schematic). The run at ss_cold has not been made.
+-1.74 mV from VDDA (signoff sim run, schematic). At ss_cold the same bench gave -0.52 mV after
+zeros, -4.65 mV from 0 V and -10.47 mV from VDDA, so without the row effect the cold starts still
+miss the 2 mV there. Their waveforms have not been read yet.
 
 ## Stalls as the latches fire (open)
 In the CI run of the branch that first carried the hold delay, four of six 48-cycle pattern runs
