@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from nyacs.threshold import WaveformError, load_table  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SAMPLES = 8
 COLUMNS = 8
@@ -47,38 +51,23 @@ def worst_margin_corner(margins):
 
 
 def read_margins(spec):
-    margins = {}
+    """{corner: (one, zero)} in volts, and {corner: every figure of its log}."""
+    margins, logs = {}, {}
     for corner in CORNERS:
-        figures = read_figures(Path(spec) / "margin" / corner / "run.log")
+        logs[corner] = figures = read_figures(Path(spec) / "margin" / corner / "run.log")
         try:
             margins[corner] = (figures["v1_minus_vref"], figures["vref_minus_v0"])
         except KeyError as missing:
             raise PlotError(f"margin at {corner}: no {missing.args[0]}") from None
-    return margins
+    return margins, logs
 
 
 def read_table(path):
-    """Columns of a wrdata table with one scale and vector names in its first line."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path}: missing")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise PlotError(f"{path}: no header line")
-    columns = {name: [] for name in names}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise PlotError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise PlotError(f"{path}:{number}: not a number") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
+    """Columns of a wrdata table by vector name, with at least ten time points."""
+    try:
+        columns = load_table(path)
+    except WaveformError as error:
+        raise PlotError(str(error)) from None
     if len(columns["time"]) < 10:
         raise PlotError(f"{path}: {len(columns['time'])} time points")
     return columns
@@ -101,7 +90,7 @@ def read_thresholds(spec):
 
 
 def plot_read(spec, png, plt):
-    margins = read_margins(spec)
+    margins, logs = read_margins(spec)
     corner = worst_margin_corner(margins)
     table = read_table(Path(spec) / "margin" / corner / "bitlines.txt")
     time_ns = [value * 1e9 for value in table["time"]]
@@ -112,7 +101,7 @@ def plot_read(spec, png, plt):
     axes.plot(time_ns, table["v(xnyacs.xcols.rbl)"], linewidth=1.4, color="black", label="Vref (RBL)")
     axes.plot([], [], color="tab:blue", label="columns reading 1")
     axes.plot([], [], color="tab:orange", label="columns reading 0")
-    taken = read_figures(Path(spec) / "margin" / corner / "run.log").get("taken0")
+    taken = logs[corner].get("taken0")
     if taken is None:
         raise PlotError(f"margin at {corner}: no taken0")
     axes.axvline(taken * 1e9, color="grey", linestyle="--", linewidth=0.8, label="margins taken (SEN)")
