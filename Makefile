@@ -60,9 +60,11 @@ sense-plots: plot-packages
 gmid: packages
 	$(PYTHON) scripts/gmid.py
 
-# Each block's shortest bench at the crossed corners, outside CI.
+# Each block's shortest bench at the crossed corners, outside CI, CORNERS_JOBS simulations at once.
+CORNERS_JOBS ?= 1
+
 corners: build
-	$(PYTHON) scripts/crossed_corners.py
+	$(PYTHON) scripts/crossed_corners.py --jobs $(CORNERS_JOBS)
 
 # The access bench at 0.3 and 0.5 ns step limits against its own 0.15 ns, every corner, outside CI.
 steps: build

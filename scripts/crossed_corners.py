@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Runs each block's shortest bench once at the crossed corners, outside sign-off's locked corners."""
 
+import argparse
+import os
 import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "build" / "corners"
+RUNS = FOLDER / "runs"
 
 # Slow transistors against fast passives, fast and hot at the low supplies, and fast transistors
 # against slow passives. Slow, cold and low supplies together is the locked corner ss_cold.
@@ -40,29 +44,48 @@ def configuration():
     return "\n".join(lines)
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="crossed_corners.py")
+    parser.add_argument("corners", nargs="*", help="crossed corners to run (default all)")
+    parser.add_argument("-j", "--jobs", type=int, default=int(os.environ.get("CORNERS_JOBS", "1")),
+                        help="simulations at once (default CORNERS_JOBS, else 1)")
+    args = parser.parse_args(argv)
+    args.corners = args.corners or list(CORNERS)
+    unknown = [corner for corner in args.corners if corner not in CORNERS]
+    if unknown:
+        parser.exit(1, f"crossed corners: unknown corner {', '.join(unknown)}; known: {', '.join(CORNERS)}\n")
+    if args.jobs < 1:
+        parser.exit(1, "crossed corners: --jobs takes a count of at least 1\n")
+    return args
+
+
+def simulate(config, bench, corner):
+    """One bench at one corner on one core, in a folder of its own, so that runs side by side keep their logs."""
+    out = RUNS / f"{bench}.{corner}"
+    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "-j", "1",
+                           "--out", str(out.relative_to(ROOT))],
+                          cwd=ROOT, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True)
+    print(f"== {bench} at {corner}\n{done.stdout}", end="" if done.stdout.endswith("\n") else "\n", flush=True)
+    log = out / "spec" / bench / corner / "run.log"
+    if log.is_file():
+        shutil.copy(log, FOLDER / f"{bench}.{corner}.log")
+    return done.returncode == 0
+
+
+def main(argv=None):
+    args = arguments(sys.argv[1:] if argv is None else argv)
     FOLDER.mkdir(parents=True, exist_ok=True)
     for name in BLOCK_BENCHES:
         (FOLDER / f"{name}.sp").write_text(block_deck(name))
     config = FOLDER / "crossed.toml"
     config.write_text(configuration())
+
     benches = MACRO_BENCHES + [f"block_{name}" for name in BLOCK_BENCHES]
-    corners = sys.argv[1:] or list(CORNERS)
-    unknown = [corner for corner in corners if corner not in CORNERS]
-    if unknown:
-        sys.exit(f"crossed corners: unknown corner {', '.join(unknown)}; known: {', '.join(CORNERS)}")
-    failed = []
-    for corner in corners:
-        for bench in benches:
-            print(f"== {bench} at {corner}", flush=True)
-            done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner],
-                                  cwd=ROOT, stdin=subprocess.DEVNULL)
-            if done.returncode != 0:
-                failed.append(f"{bench} at {corner}")
-            # Each run empties the bench's folder, so its log is kept per corner.
-            log = ROOT / "build" / "signoff" / f"crossed.sim.{bench}" / "spec" / bench / corner / "run.log"
-            if log.is_file():
-                shutil.copy(log, FOLDER / f"{bench}.{corner}.log")
+    runs = [(bench, corner) for corner in args.corners for bench in benches]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        passed = list(pool.map(lambda run: simulate(config, *run), runs))
+    failed = [f"{bench} at {corner}" for (bench, corner), ok in zip(runs, passed) if not ok]
     if failed:
         sys.exit("crossed corners: no result from " + ", ".join(failed))
 
