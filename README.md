@@ -116,8 +116,9 @@ of the pattern before, side by side. These problems stay open, each described in
 
 The steered sense path of the plan, the overwrite select with its coupling bench and a
 one-process threshold bench are on the branch `sense-steer`, and a `vddl_ok` with hysteresis
-through its buffer on `vddl-ok-hysteresis`. Neither has passed a whole CI run yet (design notes,
-"The steered sense path").
+through its buffer on `vddl-ok-fix`. A whole CI run of `sense-steer` trimmed every threshold sample
+that finished to within 14.82 mV, 7.45 mV at ss_cold, but failed on rows that are met here, and
+`vddl-ok-fix` loses the operating point at ff_hot (design notes, "The steered sense path").
 
 The read at the worst margin corner and the 40 threshold samples, drawn by `make sense-plots`
 (schematic). The bitlines come from a `signoff sim` run of the margin bench at the five corners on
@@ -198,7 +199,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While rows 
 | `make plots` | installs matplotlib as well, runs the ferroelectric loop bench and draws its loop |
 | `make benches` | writes the generated benches in `benches/` again |
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |
-| `make corners` | the access, decoder and block benches at the crossed corners of `doc/corners.md`, outside CI |
+| `make corners` | the access, decoder and block benches at the crossed corners of `doc/corners.md`, outside CI, one at a time unless `CORNERS_JOBS` says more |
 | `make gmid` | writes the gm/ID tables in `doc/gmid/` again |
 | `make sense-plots` | after `make test`, draws the bitlines of the worst margin corner and the 40 threshold samples from its run |
 | `make steps` | the access bench on 0.3 and 0.5 ns step limits against its own 0.15 ns, every corner, outside CI |

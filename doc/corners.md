@@ -3,7 +3,9 @@
 The five locked corners pair slow transistors with slow passives and fast with fast. We also ran
 each block's shortest bench once at three crossings that those corners leave out. The runs are
 outside CI, made by `make corners` (`scripts/crossed_corners.py`), one `signoff sim` run a bench and
-corner on the schematic of this design, with the kit's device models at the corner given.
+corner on the schematic of this design, with the kit's device models at the corner given. Each run
+takes one core and a folder of its own under `build/corners/runs/`. `CORNERS_JOBS` sets how many
+go side by side, one unless it is set.
 
 | corner | MOS | passives (res, cap, hbt) | VDDA | VDDL | temperature |
 |---|---|---|---|---|---|

@@ -41,6 +41,9 @@ stayed within their resolution.
 | the three history searches side by side after the reference search | history, tt | about 25 minutes of wall time (CI run) | 12.7 minutes, 24.4 CPU-minutes | same figures and reads |
 | start states on every level shifter's latch (.nodeset) | access, tt, single signoff sim runs | 23.2624 ns | 23.2624 ns | same t_access_ns; the iteration counts were not compared |
 | 0.15 ns step limit in place of 0.3 ns, access and margin only | access, sf_cold, this design | stall at 132.7 ns | 25.10 ns, every bit right | kept, because 0.3 ns stalled; the CPU cost was not compared |
+| 0.5 ns step limit in place of the 0.1 ns print step | decoder, tt, two runs side by side | 210.8 CPU-s | 153.5 CPU-s | WL rise 0.801 and 0.800 ns, PL rise 0.984 and 0.984 ns, OK fall 19.289 and 19.295 ns, no wrong line in either; kept |
+| pin sources as behavioural sources on pwl(time), which set no breakpoints | first three cycles of a pattern part, tt, run beside the base | 1,506 accepted timepoints, 6,174 iterations, 132.7 s of transient | 1,221 timepoints, 5,632 iterations, 128.1 s | 3% of the time, so not kept |
+| 0.5 ns step limit in place of 0.3 ns | the same three cycles | 1,506 timepoints, 6,174 iterations | 1,202 timepoints, 5,461 iterations | about 12% fewer iterations; not allowed while the step check differs on 0.5 ns at sf_cold |
 
 The KLU-only lever was not applied to the sense slice, where it took more operating-point
 iterations and other timepoints.
@@ -103,6 +106,31 @@ bench (45 CPU-minutes), the planted fault (about 17) and one-process threshold s
 CPU-minutes each), we estimate the branch's whole run at 900 to 1,000 CPU-minutes, about 115 to 130
 minutes here and close to CI's 120 minutes on its own machine. The branch needs a cut of that order
 before it can land. On 2 cores it would take at least 450 minutes.
+
+The third whole CI run of the branch, on commit 6198666, ran to its end on this machine in 7,364 s
+(122.7 minutes) and failed (design notes). Its ngspice processes used 937 CPU-minutes, read from
+`/proc` every 5 s:
+
+| bench | runs | CPU-minutes | longest run, CPU-minutes |
+|---|---|---|---|
+| `patterns_trim` | 5 (ss_cold and sf_cold stopped in a part) | 394.2 | 112.5 (four parts, tt) |
+| `threshold` | 40 (one timed out) | 273.3 | 17.8 |
+| `patterns_tt` | 1 (four parts) | 96.0 | 96.0 |
+| `history` | 2 (tt stopped) | 41.7 | 35.5 |
+| `coupling` | 5 | 36.4 | 9.8 |
+| `powerup` | 5 | 25.8 | 5.5 |
+| `access` | 5 | 18.1 | 5.5 |
+| `decoder` | 5 | 17.4 | 4.1 |
+| planted fault (`access`) | 5 | 16.8 | 3.6 |
+| `margin` | 5 | 11.2 | 4.1 |
+| `supply` | 1 | 6.4 | 6.4 |
+| in all | | 937.3 | |
+
+On 2 cores it would take at least 470 minutes. The threshold samples cost 6.8 CPU-minutes each,
+against 4.3 in single runs, because a read that stalls on the trapezoidal rule runs again on Gear,
+and at tt most reads did. The three trimmed pattern runs that went through cost 103.3 (ff_hot), 107.2 (fs_hot) and
+112.5 (tt) CPU-minutes, the one stopped at ss_cold 63.5. Both cuts the branch needs are in the sense decision itself: a latch that does not stall as
+it fires, so that no read runs twice, and a decision that gives the same bits on a looser step.
 
 ## Earlier CI runs
 

@@ -520,6 +520,55 @@ and a part of the typical pattern bench on KLU and Sparse). With the landed `vdd
 the same margin deck found its operating point in 12.6 CPU-s. A whole CI run of the branch was
 estimated at about 900 to 1,000 CPU-minutes, close to CI's 120 minutes, so it did not land.
 
+A whole CI run of the branch (commit 6198666, `bash .ci/run` on a clean clone, 8 cores, empty
+HOME) ended in SIGNOFF FAIL after 7,364 s, with 937 CPU-minutes in its ngspice processes. What it
+showed, all on the schematic:
+
+| row | figures | corners |
+|---|---|---|
+| patterns_typical | 0 of 512 bits wrong, 10.05 MHz | tt |
+| patterns_trimmed | 0 of 512 at tt, ff_hot and fs_hot, 10.05 MHz; stopped at ss_cold (part 2, 1.92 us) and sf_cold (part 0, 39.1 ns) | five corners |
+| threshold_trimmed | 2.50 to 7.87 mV (tt, 7 samples), 1.80 to 7.45 mV (ss_cold), 4.90 to 10.60 mV (ff_hot), 10.30 to 14.82 mV (sf_cold), 6.61 to 12.55 mV (fs_hot) | 39 samples |
+| threshold_untrimmed | 3.45 to 35.80 mV | 39 samples |
+| reference_offset | -0.80 to 2.75 mV | 39 samples |
+| margin_one, margin_zero | 392.1 to 410.6 mV, 392.0 to 413.3 mV | five corners |
+| read_access | 25.09 to 26.16 ns | five corners |
+| read_current | 216.5 uA | tt |
+| threshold_history | 1.57 mV at ss_cold (cold start at VDDA); no figure at tt | tt, ss_cold |
+| column_coupling | 0.31 to 5.20 mV, over 2 mV at tt (4.14) and ff_hot (5.20) | five corners |
+| decoder rows | met on the 0.5 ns step limit | five corners |
+
+The planted fault in the copy's steering was caught by `read_access`. These met rows failed, so the
+branch did not land:
+- Threshold sample 3 at tt did not finish within the bench's 40 minutes. Every read after its
+  first stalled on the trapezoidal rule at 31.3 ns, as the latches fire, and went through on its
+  second run with Gear, so in those 40 minutes the sample ran 20 simulations for 10 reads, beside up
+  to 22 other processes. Without it the
+  rows that the threshold bench carries (reference_offset and the forcing rows) have no value.
+- The power-up bench stopped with "timestep too small" at ss_cold (928.4 ns) and sf_cold
+  (829.4 ns), 33 ns into a read cycle, as the latches fire, so powerup_quiet has no value there.
+- The history search at tt found column 0 reading 0 at 0.9828 V, 64 mV above the reference, and
+  stopped at the edge of its range.
+- The run took 122.7 minutes, over CI's 120.
+
+The access bench's stall at ss_cold on a 0.3 ns step came where the latch decides from a common
+mode near 0.1 V (R4, saved waveforms, design notes of the branch). We ran the power-up deck of the
+CI run at ss_cold again with column 0's latch, M, CLAMP, LEN and OK added to its saves, and it
+stopped at the same 928.4 ns, 32.9 ns into the tenth cycle. The shifted CLAMP falls from 926.0 to
+927.0 ns and LEN passes half its swing at 928.1 ns, so the latch integrates for about 1.5 ns. As
+LEN rises SENP0 and DATA0 sit at 0.60 and 0.53 V, below the HV NMOS threshold at ss_cold, while M
+is still rising from 0.61 to 0.96 V, and the NMOS tail node falls from 0.76 V to 0.02 V in 0.6 ns,
+where the step collapses. So the power-up stall is the same latch firing from a low, moving common
+mode after a short integration, which is R4. The history failure's waveforms have not been read,
+so no cause is written for it yet.
+
+A second try at the `vddl_ok` with hysteresis, on the branch `vddl-ok-fix`, keeps the hysteresis
+node defined while OK is high. gmin stepping had left that node to its shunt, and OK jumped as the
+shunt fell (saved node levels at tt). With it the margin deck found its operating point at every
+corner and the power-up rows were met at every corner, but operating-point runs of the access and
+trim read decks at ff_hot failed all stepping methods, where the landed `vddl_ok` converges in
+seconds, so it did not go into the CI run above.
+
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
 wrdata line. The clamp strobe is called CLAMP.
