@@ -555,8 +555,8 @@ The access bench's stall at ss_cold on a 0.3 ns step came where the latch decide
 mode near 0.1 V (R4, saved waveforms, design notes of the branch). We ran the power-up deck of the
 CI run at ss_cold again with column 0's latch, M, CLAMP, LEN and OK added to its saves, and it
 stopped at the same 928.4 ns, 32.9 ns into the tenth cycle. The shifted CLAMP falls from 926.0 to
-927.0 ns and LEN passes half its swing at 928.1 ns, so the latch integrates for about 1.5 ns. As
-LEN rises SENP0 and DATA0 sit at 0.60 and 0.53 V, below the HV NMOS threshold at ss_cold, while M
+927.0 ns and LEN starts to rise at 927.5 ns, so the latch integrates for 1 to 1.5 ns. As LEN rises
+to 1.46 V, about half its swing, SENP0 and DATA0 sit at 0.60 and 0.53 V, below the HV NMOS threshold at ss_cold, while M
 is still rising from 0.61 to 0.96 V, and the NMOS tail node falls from 0.76 V to 0.02 V in 0.6 ns,
 where the step collapses. So the power-up stall is the same latch firing from a low, moving common
 mode after a short integration, which is R4. The history failure's waveforms have not been read,
