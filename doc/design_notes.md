@@ -559,8 +559,14 @@ stopped at the same 928.4 ns, 32.9 ns into the tenth cycle. The shifted CLAMP fa
 to 1.46 V, about half its swing, SENP0 and DATA0 sit at 0.60 and 0.53 V, below the HV NMOS threshold at ss_cold, while M
 is still rising from 0.61 to 0.96 V, and the NMOS tail node falls from 0.76 V to 0.02 V in 0.6 ns,
 where the step collapses. So the power-up stall is the same latch firing from a low, moving common
-mode after a short integration, which is R4. The history failure's waveforms have not been read,
-so no cause is written for it yet.
+mode after a short integration, which is R4.
+
+The history search at tt stopped in its reference search. Its saved read tables show why. The
+search is centred on the reference level of a plain read (0.9188 V) and goes at most 64 mV above it,
+but a forced line drops by about 70 mV once OVEXT lets go. At the top of the range (VOVR
+0.9828 V) line 0 was at 0.9828 V just before the release and at 0.9158 V as SEN rose, still 4 mV
+under RBL (0.9201 V), so every column read 0. The threshold bench centres its search on the
+midpoint plus the drop that a first read measures, and the history bench needs the same.
 
 A second try at the `vddl_ok` with hysteresis, on the branch `vddl-ok-fix`, keeps the hysteresis
 node defined while OK is high. gmin stepping had left that node to its shunt, and OK jumped as the
