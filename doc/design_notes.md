@@ -566,7 +566,8 @@ search is centred on the reference level of a plain read (0.9188 V) and goes at 
 but a forced line drops by about 70 mV once OVEXT lets go. At the top of the range (VOVR
 0.9828 V) line 0 was at 0.9828 V just before the release and at 0.9158 V as SEN rose, still 4 mV
 under RBL (0.9201 V), so every column read 0. The threshold bench centres its search on the
-midpoint plus the drop that a first read measures, and the history bench needs the same.
+midpoint plus the drop that a first read measures, and the history bench needs the same. On the
+branch it now does, and a `signoff sim` run at tt gave 1.30 mV there (schematic), within the row.
 
 A second try at the `vddl_ok` with hysteresis, on the branch `vddl-ok-fix`, keeps the hysteresis
 node defined while OK is high. gmin stepping had left that node to its shunt, and OK jumped as the
