@@ -542,11 +542,11 @@ The planted fault in the copy's steering was caught by `read_access`. These met 
 branch did not land:
 - Threshold sample 3 at tt did not finish within the bench's 40 minutes. Every read after its
   first stalled on the trapezoidal rule at 31.3 ns, as the latches fire, and went through on its
-  second run with Gear, so in those 40 minutes the sample ran 20 simulations for 10 reads, beside up
-  to 22 other processes. Without it the
+  second run with Gear, so in those 40 minutes the sample ran 20 simulations for 11 reads, the last
+  read stalled and stopped by the time-out, beside up to 22 other processes. Without it the
   rows that the threshold bench carries (reference_offset and the forcing rows) have no value.
 - The power-up bench stopped with "timestep too small" at ss_cold (928.4 ns) and sf_cold
-  (829.4 ns), 33 ns into a read cycle, as the latches fire, so powerup_quiet has no value there.
+  (829.4 ns), 33 ns into a read cycle, as the latches fire, so powerup_quiet and powerup_data_read have no value there.
 - The history search at tt found column 0 reading 0 at 0.9828 V, 64 mV above the reference, and
   stopped at the edge of its range.
 - The run took 122.7 minutes, over CI's 120.
