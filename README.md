@@ -117,7 +117,7 @@ of the pattern before, side by side. These problems stay open, each described in
 The steered sense path of the plan, the overwrite select with its coupling bench and a
 one-process threshold bench are on the branch `sense-steer`, and a `vddl_ok` with hysteresis
 through its buffer on `vddl-ok-fix`. A whole CI run of `sense-steer` trimmed every threshold sample
-that finished to within 14.82 mV, 7.45 mV at ss_cold, but failed on rows that are met here, and
+that finished to within 14.82 mV, 7.45 mV at ss_cold (schematic), but failed on rows that are met here, and
 `vddl-ok-fix` loses the operating point at ff_hot (design notes, "The steered sense path").
 
 The read at the worst margin corner and the 40 threshold samples, drawn by `make sense-plots`
