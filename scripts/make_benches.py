@@ -127,7 +127,7 @@ def powerup():
     save = ["v(vddl)"] + [f"v(xnyacs.{line})" for line in LINES] + [f"v(q{column})" for column in range(8)]
     lines = deck.header("NYACS power-up with VDDA first, and VDDL lost in an idle cycle")
     lines += deck.macro(waves, CHECKERBOARD_ROWS, supplies=(vdda, vddl))
-    lines += deck.tran(len(accesses) * cycle.PERIOD_NS)
+    lines += deck.tran(len(accesses) * cycle.PERIOD_NS, most_step_ns=deck.FINE_STEP_NS)
     return lines + control(body, save)
 
 
