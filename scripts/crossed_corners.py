@@ -21,7 +21,7 @@ CORNERS = {
     "ff_hot_low_supply": dict(process="ff", vdd=3.0, temp=85, passives="bcs", vddl=1.08),
     "ff_hot_passives_wcs": dict(process="ff", vdd=3.6, temp=85, passives="wcs", vddl=1.32),
 }
-MACRO_BENCHES = ["access", "decoder"]
+MACRO_BENCHES = ["access", "decoder", "powerup"]
 BLOCK_BENCHES = ["level_shifter", "trim_shifter", "vddl_ok", "array_read"]
 SUPPLIED = re.compile(r"^\s*\.(temp|lib)\b|^\s*\.param\s+vdd\b", re.IGNORECASE)
 

@@ -1,6 +1,7 @@
 level_shifter delay, power-up with VDDL absent, and VDDL lost
 .lib cornerMOShv.lib mos_tt
 .lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
 .include $ROOT/circuits/level_shifter.spice
 .include $ROOT/circuits/vddl_ok.spice
 .param vdd=3.3 vddl=1.2
@@ -42,7 +43,19 @@ Xlow in_low out_low outb_low ok vddl vdda vss level_shifter
 Cout_low out_low vss 20f
 Coutb_low outb_low vss 20f
 
-.tran 0.2n 8u
+* LOWEST VDDL THAT THE SHIFTER FOLLOWS
+* OK is held at VDDA while VDDL falls slowly and the pin toggles from an inverter on VDDL, so the
+* last OUT edge gives the VDDL below which the shifter holds a stale state.
+Vdda_follow vdda_follow 0 pwl(0 0 1u {vdd})
+Vvddl_follow vddl_follow 0 pwl(0 0 1u 0 1.2u 1.2 2u 1.2 18u 0.4)
+Vpin_follow pin_follow_b 0 pulse(0 1.44 2u 1n 1n 249n 500n)
+Xpin_follow_p pin_follow pin_follow_b vddl_follow vddl_follow sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xpin_follow_n pin_follow pin_follow_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xfollow pin_follow out_follow outb_follow vdda_follow vddl_follow vdda_follow vss level_shifter
+Cout_follow out_follow vss 20f
+Coutb_follow outb_follow vss 20f
+
+.tran 0.2n 18u
 
 .control
 run
@@ -122,6 +135,13 @@ if out_low_max = -999
   let failures = failures + 1
 end
 
+* last OUT edge of the shifter whose OK is held high
+let vddl_follow_low = -999
+meas tran vddl_follow_low find v(vddl_follow) when v(out_follow)=$&half cross=last
+if vddl_follow_low = -999
+  let failures = failures + 1
+end
+
 let delay_out_rise_ns = out_rise*1e9
 let delay_out_fall_ns = out_fall*1e9
 let delay_outb_rise_ns = outb_rise*1e9
@@ -144,6 +164,7 @@ echo "idd_settled_ua = $&idd_settled_ua"
 echo "ok_fall_after_loss_ns = $&ok_fall_ns"
 echo "out_low_after_loss_ns = $&out_lost_ns"
 echo "out_in_low_loss_max_v = $&out_low_max"
+echo "vddl_lowest_followed_v = $&vddl_follow_low"
 echo "measure_failures = $&failures"
 .endc
 .end
