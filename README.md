@@ -85,7 +85,7 @@ second column. A row marked pending stands in `signoff/pending` with its reason.
 | VDDA current, continuous 10 MHz reads | at most 250 uA | 222.3 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
 | WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.149 to 0.212 V | five corners | met |
-| bits wrong after power-up and VDDL loss (own row) | 0 | 0 at tt, 4 at ff_hot and fs_hot, 8 at sf_cold and ss_cold | five corners | pending |
+| bits wrong after power-up and VDDL loss (own row) | 0 | 0 (single signoff sim runs of this design) | five corners | met |
 | ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 | tt | met |
 | ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V | tt | met |
 | model against transistors | at most 8 mV | | no model yet | pending |
@@ -111,14 +111,11 @@ of the pattern before, side by side. These problems stay open, each described in
 - At ss_cold, sf_cold and ff_hot the trimmed pattern bench stops with "timestep too small", in a
   trim read about 1 ns after SEN rises or as the latches fire. The access and margin benches run
   on a 0.15 ns step limit, on which they get through the latch firing that stalled them at sf_cold.
-- The first reads after VDDL returns are wrong at four corners, because OK from vddl_ok takes 60 to
-  83 ns to rise and the first read runs with the level shifters half enabled.
 
-The steered sense path of the plan, the overwrite select with its coupling bench and a
-one-process threshold bench are on the branch `sense-steer`, and a `vddl_ok` with hysteresis
-through its buffer on `vddl-ok-fix`. A whole CI run of `sense-steer` trimmed every threshold sample
-that finished to within 14.82 mV, 7.45 mV at ss_cold (schematic), but failed on rows that are met here, and
-`vddl-ok-fix` loses the operating point at ff_hot (design notes, "The steered sense path").
+A variant with the steered sense path of the plan, the overwrite select with its coupling bench and
+a one-process threshold bench was built and run but did not land. A whole CI run of it trimmed every
+threshold sample that finished to within 14.82 mV, 7.45 mV at ss_cold (schematic), but failed on
+rows that are met here (design notes, "The steered sense path, which did not land").
 
 The read at the worst margin corner and the 40 threshold samples, drawn by `make sense-plots`
 (schematic). The bitlines come from a `signoff sim` run of the margin bench at the five corners on
@@ -187,6 +184,14 @@ so the logic can sample it at the end of the cycle, after PRE has risen.
 After power-up the first access must wait two idle cycles (199 ns) with PRE and CLAMP on, so the
 sense path's bias lines settle before the first SEN.
 
+While VDDL is below the falling trip of `vddl_ok` (0.63 to 0.78 V), every level shifter is held
+inactive. After VDDL returns, OK is at 90% of VDDA within 26 ns of the start of a 20 ns VDDL ramp
+at every corner, and an access may start 16 ns after VDDL is back at its level, as the power-up
+bench does. Below about 0.92 V (0.75 V at the fast corners) a level shifter no longer follows its
+pin, so between that level and the falling trip it holds the state of its last idle cycle. A VDDL
+loss must therefore come in an idle cycle, as the rule above requires. These figures are from the
+`vddl_ok` and level shifter block benches at the five corners (single runs, schematic).
+
 ## Running it
 
 Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
@@ -199,7 +204,7 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. While rows 
 | `make plots` | installs matplotlib as well, runs the ferroelectric loop bench and draws its loop |
 | `make benches` | writes the generated benches in `benches/` again |
 | `make untrim` | the untrimmed patterns at every corner, too long for CI |
-| `make corners` | the access, decoder and block benches at the crossed corners of `doc/corners.md`, outside CI, one at a time unless `CORNERS_JOBS` says more |
+| `make corners` | the access, decoder, power-up and block benches at the crossed corners of `doc/corners.md`, outside CI, one at a time unless `CORNERS_JOBS` says more |
 | `make gmid` | writes the gm/ID tables in `doc/gmid/` again |
 | `make sense-plots` | after `make test`, draws the bitlines of the worst margin corner and the 40 threshold samples from its run |
 | `make steps` | the access bench on 0.3 and 0.5 ns step limits against its own 0.15 ns, every corner, outside CI |

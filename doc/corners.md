@@ -14,32 +14,37 @@ go side by side, one unless it is set.
 | ff_hot_passives_wcs | ff | wcs | 3.6 V | 1.32 V | 85 C |
 
 Slow, cold and low supplies together is the locked corner ss_cold, which CI runs. The macro's own
-blocks (level shifters, decoder, sense path, latches, writeback) are covered by the access and
-decoder benches. The level shifter, trim shifter, `vddl_ok` and array have block benches of their
-own (`benches/blocks/`), run here without their own temperature and supply lines, which the corner
-sets.
+blocks (level shifters, `vddl_ok`, decoder, sense path, latches, writeback) are covered by the
+access, decoder and power-up benches. The level shifter, trim shifter, `vddl_ok` and array have
+block benches of their own (`benches/blocks/`), run here without their own temperature and supply
+lines, which the corner sets.
 
 ## Results
+
+All runs below are of this design, with the `vddl_ok` that follows VDDA, made together by one
+`make corners` run (schematic).
 
 | bench | figure | ss_cold_passives_bcs | ff_hot_low_supply | ff_hot_passives_wcs |
 |---|---|---|---|---|
 | access | WL rise to Q (ns), at most 30 | 25.70 | 25.82 | 25.47 |
 | access | bits wrong | 0 | 0 | 0 |
 | decoder | lines at the wrong level | 0 | 0 | 0 |
-| decoder | WL and PL rise (ns) | 1.32, 1.54 | 0.92, 1.11 | 0.65, 0.82 |
-| level shifter | OUT with VDDL off, IN high (V) | 0.052 | 0.030 | 0.026 |
-| level shifter | VDDL at which OUT follows IN (V) | 0.897 | 0.761 | 0.810 |
+| decoder | WL and PL rise (ns) | 1.31, 1.53 | 0.92, 1.11 | 0.65, 0.82 |
+| power-up | WL and PL peak while VDDL is absent (V), at most 0.3 | 0.220 | 0.149 | 0.152 |
+| power-up | bits wrong of 24 after power-up and after VDDL returns | 0 | 0 | 0 |
+| level shifter | OUT with VDDL off, IN high (V) | 0.051 | 0.030 | 0.026 |
+| level shifter | lowest VDDL that OUT follows, OK held high (V) | 0.925 | 0.725 | 0.750 |
 | level shifter | worst delay (ns) | 1.69 | 1.36 | 1.09 |
 | trim shifter | OUTB active, 3.6 V (V) | 0.000 | 0.000 | 0.000 |
 | trim shifter | OUTB rise, 3.6 V (ns) | 14.08 | 3.18 | 2.25 |
-| vddl_ok | rising and falling trip (V) | 0.866, 0.752 | 0.728, 0.586 | 0.777, 0.621 |
-| vddl_ok | OK before VDDL, and with VDDL floating (V) | 0.078, 0.078 | 0.120, 0.119 | 0.144, 0.144 |
+| vddl_ok | rising and falling trip (V) | 0.863, 0.766 | 0.739, 0.612 | 0.792, 0.650 |
+| vddl_ok | OK at 90% after VDDL's 20 ns return starts (ns) | 25.5 | 23.7 | 21.1 |
+| vddl_ok | highest OK during 1 us, 20 ns and 5 ns VDDA ramps (V) | 0.008 | 0.008 | 0.008 |
+| vddl_ok | OK edges on the slow VDDL ramp | 2 | 2 | 2 |
 | array | bitline midpoint above the HV NMOS threshold (V) | 0.085 | 0.292 | 0.339 |
 | array | V1 below the access device's pass limit (V) | 0.873 | 1.085 | 1.589 |
 
-The access runs at ss_cold_passives_bcs were made on the 0.3 ns step limit that the access bench
-used then, the others on its present 0.15 ns. Every measure of every block bench found its event
-(measure_failures 0).
+Every measure of every block bench found its event (measure_failures 0).
 
 ## What missed
 
@@ -49,12 +54,15 @@ used then, the others on its present 0.15 ns. Every measure of every block bench
   while the slow NMOS keeps its threshold. The access bench at the same corner still read every bit
   right, so no row fails there, but the converters run closer to weak inversion than budgeted. The
   case stands on the pending list until a bench row covers it.
-- `vddl_ok`'s falling trip (0.586 to 0.752 V) lies below the VDDL at which a level shifter's OUT
-  starts to follow its input (0.761 to 0.897 V) at all three corners, the widest gap at fast, hot
-  and low supplies. While VDDL falls between the two, OK holds the shifters enabled after they
-  stop following their pins. The power-up bench, which would show what that does to the array,
-  was not run at the crossed corners, and the same comparison was not made at the locked corners.
-  The case stands on the pending list with the open `vddl_ok` repair.
+- With OK held high, a level shifter stops following its pin below 0.725 to 0.925 V of VDDL, above
+  the falling trip of `vddl_ok` (0.612 to 0.766 V). While VDDL falls between the two, a shifter
+  holds the state of its last cycle instead of being forced inactive. The same holds at the locked
+  corners (0.75 to 0.92 V against 0.63 to 0.78 V, block benches at the five corners). The power-up
+  bench loses VDDL in an idle cycle and reads every bit right after it at all eight corners. A trip
+  above the follow level would put the rising trip within about 30 mV of the 1.08 V minimum at
+  ss_cold, so the case stays on the pending list. An earlier run of these corners compared the
+  falling trip with the VDDL at which OUT first rose with IN high, which the rising OK gates, so it
+  did not measure the shifter itself.
 
 Nothing else missed. The trim shifter's 14 ns rise at slow transistors and fast passives is
 within the block's 15 ns aim, and the codes are static during a read.

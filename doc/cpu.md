@@ -35,13 +35,14 @@ stayed within their resolution.
 | step limit 2 ns in place of 0.3 ns | access, tt | 140 CPU-s, 1,425 timepoints | 109 CPU-s, 842 timepoints | t_access_ns 23.26 to 23.30; at sf_cold the access bench stopped with "timestep too small" at 21.8 ns (2 ns limit) and at 32.8 ns (1 ns limit), so not kept |
 | three threshold reads in one ngspice process, VOVR altered between runs | threshold read, tt | 14.7 CPU-s a read | 11.6 CPU-s a read | same waveform in the first run; saves the netlist parsing, not built yet |
 | second-order Gear with a 2 ns step limit, in place of the damped trapezoidal rule on 0.3 ns | access, tt and sf_cold, design before the hold delay, six runs at a time | 108.8 and 158.4 CPU-s | 109.9 and 163.5 CPU-s | t_access_ns within 0.09 ns; with the hold delay the access bench stopped at ss_cold with Gear, so the plain decks keep the trapezoidal rule |
-| the same | threshold read, tt, three runs each way | median 13.37 CPU-s | 14.59 CPU-s (ratio 1.09) | line levels within 1.7 mV of a run on a 100 times tighter tolerance, against up to 14 mV; kept for the command benches on the branch `sense-hold-delay` |
+| the same | threshold read, tt, three runs each way | median 13.37 CPU-s | 14.59 CPU-s (ratio 1.09) | line levels within 1.7 mV of a run on a 100 times tighter tolerance, against up to 14 mV; tried in the command benches of the hold-delay variant, which did not land, and not used in this design |
 | vntol 10 uV in place of 1 uV, with Gear | threshold read, tt, three runs each way | | ratio 0.985 | the same decisions in the 62 of 63 reads that ran through; stalls went on, so not kept |
 | four parts of 32 cycles from stated arrays, side by side, in place of one 128-cycle run | patterns_tt, tt, single signoff sim runs | one run of about 70 CPU-minutes | four parts, 79.4 CPU-minutes in all, 23.4 minutes of wall time | 0 of 512 bits wrong, 10.05 MHz; the CPU time stays, the longest run falls to a quarter |
 | the three history searches side by side after the reference search | history, tt | about 25 minutes of wall time (CI run) | 12.7 minutes, 24.4 CPU-minutes | same figures and reads |
 | start states on every level shifter's latch (.nodeset) | access, tt, single signoff sim runs | 23.2624 ns | 23.2624 ns | same t_access_ns; the iteration counts were not compared |
 | 0.15 ns step limit in place of 0.3 ns, access and margin only | access, sf_cold, this design | stall at 132.7 ns | 25.10 ns, every bit right | kept, because 0.3 ns stalled; the CPU cost was not compared |
 | 0.5 ns step limit in place of the 0.1 ns print step | decoder, tt, two runs side by side | 210.8 CPU-s | 153.5 CPU-s | WL rise 0.801 and 0.800 ns, PL rise 0.984 and 0.984 ns, OK fall 19.289 and 19.295 ns, no wrong line in either; kept |
+| 0.15 ns step limit in place of 0.3 ns | power-up, the design with the `vddl_ok` that follows VDDA | stall at sf_cold at 431.25 ns; about 260 CPU-s a run in the CI run of the design before | 473 to 492 CPU-s a run at tt, ss_cold, ff_hot and fs_hot, four runs beside four others | every bit right at the five corners; kept, because 0.3 ns stalled |
 | pin sources as behavioural sources on pwl(time), which set no breakpoints | first three cycles of a pattern part, tt, run beside the base | 1,506 accepted timepoints, 6,174 iterations, 132.7 s of transient | 1,221 timepoints, 5,632 iterations, 128.1 s | 3% of the time, so not kept |
 | 0.5 ns step limit in place of 0.3 ns | the same three cycles | 1,506 timepoints, 6,174 iterations | 1,202 timepoints, 5,461 iterations | about 12% fewer iterations; not allowed while the step check differs on 0.5 ns at sf_cold |
 
@@ -91,23 +92,23 @@ process a threshold sample and a step limit looser than 0.3 ns in the pattern pa
 decision that gives the same bits on every step (the access bench at sf_cold stalled on 0.3 ns
 with this design, so the access and margin benches run on 0.15 ns).
 
-## CI runs of the branch `sense-steer`
+## CI runs of the steered variant, which did not land
 
 The landed design passed CI on its own machine in 5,158 s (86.0 minutes). Two whole CI runs of the
-branch `sense-steer` were started on this machine (8 cores, clean clone, empty HOME) and stopped
-before their end, so they give no total. The first, with the new `vddl_ok`, was stopped after 62
-minutes, when its static-supply decks had lost their operating points (design notes). By then its
+variant with the steered sense path were started on this machine (8 cores, clean clone, empty HOME)
+and stopped before their end, so they give no total. The first, with the new `vddl_ok`, was stopped
+after 62 minutes, when its static-supply decks had lost their operating points (design notes). By then its
 ngspice processes had used 500.8 CPU-minutes, 334.0 of them in the trimmed pattern bench, whose trim
 reads each spent 5 to 18 minutes before their operating points failed. The second, with the landed
 `vddl_ok`, used 341.1 CPU-minutes in its first 43.5 minutes (7.8 CPU-minutes a minute): 219.1 in
 the trimmed pattern bench, 73.8 in the typical one, 34.4 in 5 threshold samples and 13.9 in the five
 margin runs. With four of the five trimmed pattern runs going through all their parts, the coupling
 bench (45 CPU-minutes), the planted fault (about 17) and one-process threshold samples (about 4.3
-CPU-minutes each), we estimate the branch's whole run at 900 to 1,000 CPU-minutes, about 115 to 130
-minutes here and close to CI's 120 minutes on its own machine. The branch needs a cut of that order
+CPU-minutes each), we estimate the variant's whole run at 900 to 1,000 CPU-minutes, about 115 to 130
+minutes here and close to CI's 120 minutes on its own machine. The variant needs a cut of that order
 before it can land. On 2 cores it would take at least 450 minutes.
 
-The third whole CI run of the branch, on commit 6198666, ran to its end on this machine in 7,364 s
+The third whole CI run of the steered variant ran to its end on this machine in 7,364 s
 (122.7 minutes) and failed (design notes). Its ngspice processes used 937 CPU-minutes, read from
 `/proc` every 5 s:
 
@@ -129,12 +130,12 @@ The third whole CI run of the branch, on commit 6198666, ran to its end on this 
 On 2 cores it would take at least 470 minutes. The threshold samples cost 6.8 CPU-minutes each,
 against 4.3 in single runs, because a read that stalls on the trapezoidal rule runs again on Gear,
 and at tt most reads did. The three trimmed pattern runs that went through cost 103.3 (ff_hot), 107.2 (fs_hot) and
-112.5 (tt) CPU-minutes, the one stopped at ss_cold 63.5. Both cuts the branch needs are in the sense decision itself: a latch that does not stall as
+112.5 (tt) CPU-minutes, the one stopped at ss_cold 63.5. Both cuts the variant needs are in the sense decision itself: a latch that does not stall as
 it fires, so that no read runs twice, and a decision that gives the same bits on a looser step.
 
 ## Earlier CI runs
 
 The CI run of the design before this one (the last landed) passed in 5,309 s (88.5 minutes) with
 624 CPU-minutes; its trimmed pattern runs at ff_hot, sf_cold and tt stopped at their operating
-points. A CI run of the earlier hold-delay branch took 7,526 s (125.4 minutes) and 863 CPU-minutes
-and did not land.
+points. A CI run of the earlier hold-delay variant took 7,526 s (125.4 minutes) and 863 CPU-minutes,
+and that variant did not land.

@@ -103,26 +103,67 @@ monotonic, which is right for a swapped polarity but too strict for a crossing t
 flip. It now takes a crossing no wider than 2 mV at its middle, and the bench prints how many
 columns it took so (`crossed_columns`). A wider crossing and a swapped polarity still fail.
 
-## Wrong bits after VDDL returns (open)
-The power-up bench reads row 1, then row 0, from 16 ns after VDDL is back. In the CI run of this
-design WL and PL stay at or below 0.21 V while VDDL is absent at four corners, the reads after VDDL
-returns give 4 (ff_hot, fs_hot) and 8 (sf_cold, ss_cold) wrong bits, and the run at tt stops at
-828 ns. The same bench on the hold-delay variant (branch `sense-hold-delay`, whose vddl_ok and level
-shifters are the ones here) read 8 wrong bits at ss_cold and 4 at ff_hot, sf_cold and fs_hot, ran
-through at tt with every bit right, and its saved waveforms at ss_cold show why. OK, the
-output of vddl_ok, is 0.52 V at 790 ns, 1.0 V at 800 ns and 2.0 V at 830 ns, so the first read runs
-while every level shifter is half enabled. In that read RBL reaches 1.84 V and BL0 1.37 V for a
-stored 0, against 1.2 V for a single 1, so two rows are selected at once, and the sense nodes sit at
-0.3 V in place of 0.7 V during the clamp. The writeback then leaves wrong data in both rows, and the
-read of row 0 that follows is wrong too. On a bench of its own, OK crosses half of VDDA 60 to 83 ns
-after VDDL starts to return, because its weak pull-up (0.3 um / 2 um) charges the 540 fF of level
-shifter gates. One attempt:
+## Wrong bits after VDDL returns
+The power-up bench reads row 1, then row 0, from 16 ns after VDDL is back. In the CI run of the
+design before this repair, WL and PL stayed at or below 0.21 V while VDDL was absent at four corners,
+the reads after VDDL returned gave 4 (ff_hot, fs_hot) and 8 (sf_cold, ss_cold) wrong bits, and the
+run at tt stopped at 828 ns. The same bench on the hold-delay variant, which did not land and had
+the same vddl_ok and level shifters, read 8 wrong bits at ss_cold and 4 at ff_hot, sf_cold and
+fs_hot, ran through at tt with every bit right, and its saved waveforms at ss_cold show why. OK, the
+output of vddl_ok, was 0.52 V at 790 ns, 1.0 V at 800 ns and 2.0 V at 830 ns, so the first read ran
+while every level shifter was half enabled. In that read RBL reached 1.84 V and BL0 1.37 V for a
+stored 0, against 1.2 V for a single 1, so two rows were selected at once, and the sense nodes sat at
+0.3 V in place of 0.7 V during the clamp. The writeback then left wrong data in both rows, and the
+read of row 0 that followed was wrong too. On a bench of its own, OK crossed half of VDDA 58 to 93 ns
+after VDDL reached half its level, because its weak pull-up (0.3 um / 2 um) charged the 540 fF of
+level shifter gates.
+
+Two attempts did not land:
 - The weak stage drove an internal node, two inverters drove OK, and a 30 fF MIM capacitor from its
   sense node to VDDA held that stage off during a VDDA ramp. OK then rose within 11 ns of VDDL and
   stayed at or below 0.025 V during 10 ns and 20 ns VDDA ramps at the five corners, but it chattered
   for about 2 ns at both trip points on the block bench's slow VDDL ramp, and the current with VDDL
-  absent rose from 0.07 uA to 1.08 uA. Not kept.
-The next attempt needs hysteresis that holds through the buffer, so that OK switches once.
+  absent rose from 0.07 uA to 1.08 uA.
+- A second version kept the hysteresis node defined while OK was high. gmin stepping had left that
+  node to its shunt, and OK jumped as the shunt fell (saved node levels at tt). With it the margin
+  deck found its operating point at every corner and the power-up rows were met at every corner,
+  but operating-point runs of the access and trim read decks at ff_hot failed all stepping methods.
+
+While designing the present circuit, variants with a Schmitt trigger or inverters after the sense
+node let OK rise to VDDA during 20 ns and 5 ns VDDA ramps, and to 0.9 to 1.5 V during a 1 us ramp,
+with VDDL at 0 V. The saved waveforms of a 20 ns ramp at tt show the sense node LOW at about 0.3 V
+while VDDA rose to 3.3 V, so the stage after it saw a present VDDL. With the long load (0.3 um /
+30 um, gate on VSS) left out of that run, LOW followed VDDA to 2.06 V by 15 ns. That load's channel
+sits between LOW and a gate on VSS, so it holds LOW near ground on a fast ramp, and on a 1 us ramp
+LOW stayed below 0.3 V until VDDA passed about 1.3 V. The landed circuit has the same load, and its
+weak output stage into 540 fF kept OK at or below 0.52 V on the same ramps.
+
+The present vddl_ok therefore has these parts:
+- The loads are short units (0.3 um / 3 um) biased from PB, a PMOS diode on a long NMOS sink with its
+  gate on VDDA. PB follows VDDA, so the loads couple LOW upwards, and a 6 fF MIM capacitor from LOW to
+  VDDA keeps it there on a 5 ns ramp.
+- Two more units load LOW while OKI is low, which sets 0.10 to 0.14 V of hysteresis. OKI, the output of
+  the old weak stage, now drives only gates, so it switches once and the buffer cannot kick it back.
+- A skewed inverter and a 4 um PMOS output stage drive the 540 fF of OK gates.
+
+On the block bench at the five corners (single runs, schematic), OK crosses half of VDDA 9.8 to
+14.3 ns after VDDL reaches half its level, reaches 90% within 20.9 to 25.8 ns of the start of
+VDDL's 20 ns ramp, and switches once each way on the slow ramp. The trips are 0.76 to 0.89 V rising
+and 0.63 to 0.78 V falling, close to the old 0.74 to 0.89 V and 0.60 to 0.76 V. OK stays at or below
+9 mV during 1 us, 20 ns and 5 ns VDDA ramps with VDDL at 0 V, where the old circuit reached 0.52 V.
+The static current from VDDA is 1.7 to 3.3 uA with VDDL present and 0.85 to 1.6 uA without it,
+against 0.6 to 1.5 uA and nearly zero before, because the bias branch runs whenever VDDA is up.
+Trim reads at ff_hot and ss_cold (their own decks, single runs) and the access bench at ff_hot found
+their operating points.
+
+With this circuit the power-up bench read every bit right at tt, ss_cold, ff_hot and fs_hot on its
+0.3 ns step limit, and stopped at sf_cold at 431.25 ns with "timestep too small" in the first read
+after power-up, which the old OK had let run half enabled. We ran that deck again with column 0's
+latch saved. CLAMP falls from 427.2 to 429.5 ns, SENP0 and DATA0 then sit at 0.09 and 0.35 V
+(a clear 1), and as LEN rises from 0.44 to 0.97 V the latch's NMOS tail node falls from 0.68 to
+0.06 V in one 0.3 ns step, where the step collapses. That is the latch firing from a low common mode, the open fault R4
+(see "Stalls as the latches fire"). The power-up deck now runs on the 0.15 ns step limit of the
+access and margin decks, on which it read every bit right at sf_cold.
 
 ## The threshold followed the last read
 The threshold after a read decided as 0 sat 10.9 mV (tt) and 17.1 mV (ss_cold) below the threshold
@@ -138,8 +179,9 @@ The switches now close at LENH, from a leaf of its own (hold_delay):
   leaf alone with its load, LENH rises 1.62 (sf_cold), 1.95 (ff_hot), 1.99 (tt), 2.11 (ss_cold) and
   2.54 ns (fs_hot) after LEN and falls 0.18 to 0.25 ns after it.
 - KEEP holds the node below each switch at ground through a 0.5 um keeper until LENH, so both input
-  devices load their sense nodes alike and that node cannot float. On the branch's variant it had no
-  keeper and floated 0.12 to 0.26 V below ground as the sense node fell.
+  devices load their sense nodes alike and that node cannot float. In the hold-delay variant, which
+  did not land, that node had no keeper and floated 0.12 to 0.26 V below ground as the sense node
+  fell.
 - LENH and KEEP come from two NOR gates, each of which waits for the other's output two inverters
   on, so a switch never closes while its keeper is on. They are 0.08 to 0.23 ns apart at both edges.
 
@@ -337,16 +379,17 @@ are recorded:
   error at tt rose to 17 to 21 mV. Withdrawn.
 We took the remaining coupling to be during the integration, where a column with a clear signal
 moves its sense node by hundreds of millivolts and its copy's cascode carries that into PC and PG.
-With the hold latches joined at LENH (branch `sense-hold-delay`), single runs of the threshold bench
-without mismatch gave every column one code at each corner (8 at tt, ff_hot and sf_cold, 9 at
-fs_hot, 15 at ss) and took no crossing, and no sample with mismatch crossed either (see above).
+With the hold latches joined at LENH (the hold-delay variant, which did not land), single runs of
+the threshold bench without mismatch gave every column one code at each corner (8 at tt, ff_hot and
+sf_cold, 9 at fs_hot, 15 at ss) and took no crossing, and no sample with mismatch crossed either
+(see above).
 Every slice read starts from an operating point in which each hold latch sits in one of its two
 states, so the kick of the hold latch is the likely carrier of the crossings too.
 
 ## The latch favours a 1 as LEN rises (open)
-On the branch `sense-hold-delay`, in a trim read at tt with code 1000, SENP sat 16 mV above DATA at
-31.3 ns, which favours a 0. As LEN rose both nodes rose, DATA by 0.114 V and SENP by 0.089 V within
-0.1 ns, DATA passed SENP, and the latch decided 1. The ratio of the two rises was 0.62 at ff_hot and
+In a trim read at tt with code 1000 in the hold-delay variant, which did not land, SENP sat 16 mV
+above DATA at 31.3 ns, which favours a 0. As LEN rose both nodes rose, DATA by 0.114 V and SENP by
+0.089 V within 0.1 ns, DATA passed SENP, and the latch decided 1. The ratio of the two rises was 0.62 at ff_hot and
 about 0.8 at tt and ss, so SENP carries about a quarter more load than DATA while the latch fires,
 and a common-mode step of 0.3 V at LEN becomes tens of millivolts between the nodes. The trim takes
 it up at tt (code 1000), but at the ss process the trim read keeps every bit (code 1111) and the
@@ -367,16 +410,16 @@ untrimmed threshold at ss_cold without mismatch moved from -15.17 mV to -15.13 a
 kept. Threshold searches on the ss process at 25 C and 3.3 V without mismatch put the threshold
 11.98 mV below the midpoint at code 1000 and 2.00 mV above it at code 1111, so an LSB is about 2 mV
 there, half of its size at tt, and the trim has only 14 mV of range above code 1000. The trim search
-gives 1111 on that process, and with mismatch the trimmed threshold at ss_cold reached, on the
-branch, 24.57 mV in one of eight samples (single signoff sim run of the threshold bench, schematic),
-just inside 25 mV.
+gives 1111 on that process, and with mismatch the trimmed threshold at ss_cold reached, in the
+hold-delay variant, 24.57 mV in one of eight samples (single signoff sim run of the threshold bench,
+schematic), just inside 25 mV.
 
 ## The macro's operating point fails at some corners (open)
 In the CI run of this design the operating point failed ("Transient op failed, timestep too small")
 in the trimmed pattern deck at ff_hot and sf_cold, in a trim read at tt, and in a read-modify-write
-deck at ff_hot, while other macro decks at the same corners converged. On the hold-delay branch a
-trim read at ff_hot failed the same way. That deck found its operating point on Sparse in place of
-KLU, and with rshunt at 1e10 in place of 1e12. gmin and source stepping with 30 or 100 steps, a gmin
+deck at ff_hot, while other macro decks at the same corners converged. In the hold-delay variant,
+which did not land, a trim read at ff_hot failed the same way. That deck found its operating point
+on Sparse in place of KLU, and with rshunt at 1e10 in place of 1e12. gmin and source stepping with 30 or 100 steps, a gmin
 of 1e-11 and plain Newton first all failed on KLU. KLU's factorisation takes part in the failure,
 and as a stronger shunt also helps, a weakly held node may take part too. The shunt is not changed,
 because 100 times the leakage on every node would move the benches' figures.
@@ -396,11 +439,11 @@ The pattern runs first read one pattern and wrote the next in the same cycle, wi
 the latch while LEN held it. In the CI run of the final design the typical pattern run stopped with
 "timestep too small" 38 ns into its 33rd cycle, as that write began, after reading 136 bits. The
 pattern runs are back to separate write and read cycles, in which WE forces the latch before LEN.
-On the branch `sense-hold-delay` a modify cycle lets go of the latch before the write: LEN falls at
-37 ns, after the hold latch has loaded the read data, WE forces the new byte from 37.5 ns, LEN rises
-again at 39 ns while WE still holds, and WB drives the new byte from 41 ns. A deck of two writes,
-two modify cycles that invert both rows, and two reads read 0 of 32 bits wrong at each corner. The
-four patterns ran there as two runs of 48 cycles.
+In the hold-delay variant, which did not land, a modify cycle let go of the latch before the write.
+LEN fell at 37 ns, after the hold latch had loaded the read data, WE forced the new byte from
+37.5 ns, LEN rose again at 39 ns while WE still held, and WB drove the new byte from 41 ns. A deck
+of two writes, two modify cycles that invert both rows, and two reads read 0 of 32 bits wrong at
+each corner. The four patterns ran in that variant as two runs of 48 cycles.
 
 ## A row read again sits about 10 mV lower
 In the history bench the first read of a run sat 8.3 mV (tt) and 5.7 mV (ss_cold) above a read
@@ -413,9 +456,9 @@ take to leak back to ground, sees less charge from every cell. RBL and RBLB at 1
 and 7.9 mV (9.75 mV on their mean), and the two data cells of the same row by 9.7 and 9.8 mV (9.75
 mV on their mean), so Vref moves with the midpoint of the row and a read's margin does not change.
 A threshold read forces the data lines from VOVR, so there the reference cells' shift shows as a
-shift of the threshold. On the branch `sense-hold-delay` the history bench therefore puts its
-previous read on row 1 and reads row 0, so that the row read is in the same state in every history:
-untouched, as after a power-up, which is the normal case for a passive tag, and the slice bench
+shift of the threshold. In the hold-delay variant, which did not land, the history bench therefore
+put its previous read on row 1 and read row 0, so that the row read is in the same state in every
+history: untouched, as after a power-up, which is the normal case for a passive tag, and the slice bench
 drives the wordline and plate line of each row that its accesses address. This design now does the
 same. In the CI run before the change the cold starts read RBL at 930.06 mV and the reads after a
 previous read of row 0 at 919.75 mV (tt, saved tables), and the worst shift was 9.30 mV. With the
@@ -425,9 +468,9 @@ zeros, -4.65 mV from 0 V and -10.47 mV from VDDA, so without the row effect the 
 miss the 2 mV there. Their waveforms have not been read yet.
 
 ## Stalls as the latches fire (open)
-In the CI run of the branch that first carried the hold delay, four of six 48-cycle pattern runs
-stopped with "timestep too small" (trapezoidal rule damped by xmu 0.45, 0.3 ns step limit), and in
-the CI run of the design before it 64 of 714 slice reads did. We saved every node of stalled reads
+In the CI run of the variant that first carried the hold delay, which did not land, four of six
+48-cycle pattern runs stopped with "timestep too small" (trapezoidal rule damped by xmu 0.45, 0.3 ns
+step limit), and in the CI run of the design before it 64 of 714 slice reads did. We saved every node of stalled reads
 and read them:
 - A slice read at ff_hot (trapezoidal rule) stopped at 31.34 ns as the latches fired, with LEN at
   1.6 V, PRE at 0 V and the sense nodes 0.05 to 0.1 V apart. More Newton iterations (itl4 100)
@@ -444,10 +487,10 @@ In every stall ngspice named the first node that no source fixes (PRE in the sli
 macro), so the name does not point at the cause. A run with a 100 times tighter tolerance and a 0.05
 ns step limit showed that the trapezoidal rule also put the sense slice's line levels 0.8 to 14 mV
 from that run at 19.9 ns, where Gear stayed within 0.9 to 1.7 mV, at about the same CPU time with a
-2 ns step limit. The branch `sense-hold-delay` therefore uses Gear with a 2 ns limit in its command
-benches. Gear still stalls: 3 of about 130 slice reads at tt (single threshold runs, vntol 1e-6), 8
-of 143 at ss_cold (with vntol 10 uV, which did not help), and one trim read at sf_cold, where the
-0.3 ns retry stalled too. A slice read that stalls is run again with tighter tolerances, and a macro
+2 ns step limit. The hold-delay variant therefore tried Gear with a 2 ns limit in its command
+benches, and that setting is not in this design. Gear still stalled there, in 3 of about 130 slice
+reads at tt (single threshold runs, vntol 1e-6), 8 of 143 at ss_cold (with vntol 10 uV, which did
+not help), and one trim read at sf_cold, where the 0.3 ns retry stalled too. A slice read that stalls is run again with tighter tolerances, and a macro
 run that stalls is run once more with the trapezoidal rule on a 0.3 ns step. Of single 48-cycle
 pattern runs with Gear, the two at tt (the typical pattern bench), one at fs_hot and one at ss_cold
 ran through. At sf_cold two runs stopped at 1.6252 and 1.6254 us, 32.3 ns into cycle 16, the first
@@ -460,9 +503,9 @@ ss_cold against 2 of the same 40 without them, at 37% more CPU time a read, but 
 sf_cold with breakpoints for 3 ns after each LEN edge stopped at 39.5 ns of its first cycle, after
 WB rose, outside them. ngspice's resume after a stall starts the run again from time zero. The
 supply bench (six reads at tt, a plain deck that runs once) stopped at 529 ns under the trapezoidal
-rule, as the latches of its sixth read fired, and ran through with Gear, so on the branch it uses
-Gear; the other plain decks keep the trapezoidal rule, under which they run through at every corner.
-The CI run of that branch is in the CPU notes.
+rule, as the latches of its sixth read fired, and ran through with Gear, so that variant ran it on
+Gear. The other plain decks kept the trapezoidal rule there, under which they ran through at every
+corner. The CI run of that variant is in the CPU notes.
 
 The pattern runs of this design now run in four parts of 32 cycles. In a single run of the trimmed
 pattern bench at sf_cold (codes 14 and 15, schematic) every part stalled on the 0.3 ns step limit,
@@ -475,7 +518,7 @@ The typical pattern bench ran its four parts at tt without a stall (512 bits, no
 With the hold delay and the bias repairs merged, the supply bench (six reads, a plain deck) stopped
 with "timestep too small" at 330.3 ns at tt, 31.8 ns into the fourth read, where LEN has just risen.
 The same deck on second-order Gear ran through with every bit right and 222.3 uA (single signoff sim
-run, schematic), so the supply bench now uses Gear, as it did on the earlier hold-delay branch. The
+run, schematic), so the supply bench now uses Gear, as it did in the earlier hold-delay variant. The
 waveforms of that stall were not saved, so its cause is not written here.
 On the merged design the access and margin benches also stopped at sf_cold, at 132.7 ns, 33.2 ns
 into the second read, and a variant without the level shifters' start states stopped at the same
@@ -496,12 +539,13 @@ against the write drivers, and the step fell to 4e-22 s as LEN crossed 1.6 V. Th
 CLAMPD falls at 30.2 ns at sf_cold and 30.5 ns at ss_cold (margin decks, 0.3 V crossing). With WE
 from 30 ns the same deck wrote SENP0 to ground at 31 ns with DATA0 held at 0.98 V, and the whole part
 then ran at ff_hot, read 0 of 128 bits wrong and took 19.7 CPU-minutes (single ngspice run of the
-saved deck). That timing is on the branch `sense-steer` and not in this design, because the
-typical pattern bench, a met row, has not been run with it at tt.
+saved deck). That timing was tried in the steered variant (see "The steered sense path, which did
+not land") and is not in this design, because the typical pattern bench, a met row, has not been
+run with it at tt.
 
-## The steered sense path (branch `sense-steer`, not landed)
-The branch `sense-steer` carries the sense repairs of the plan's section "Sense decision" that did
-not land here, with their notes:
+## The steered sense path, which did not land
+A variant with a steered sense path carried the sense repairs of the plan's section "Sense
+decision" that did not land here, with their notes:
 - The copies run from an enable at PRE's fall into the clamp level M of their latch and are steered
   to SENP at SEN, the trim sources run all the time and each bit joins its source to the steered
   node or to ground, and the trim bias is fed from NB. LSB 3.8 mV (tt) and 3.4 mV (ss_cold).
@@ -513,14 +557,15 @@ In two CI runs of that design on this machine, the first stopped after the opera
 failures below and the second because it could not finish within the session, the trimmed threshold at ss_cold came to 1.80 to 6.72 mV in the four
 samples that finished (37.84 mV here), every margin was 392.0 to 413.3 mV, and the trimmed pattern
 bench read 0 of 512 bits wrong at fs_hot. Its parts stalled at ss_cold (1.72 us into part 0) and at
-sf_cold (39.1 ns into part 0). The first of these runs also carried a new `vddl_ok`, kept on the
-branch `vddl-ok-hysteresis`, which met the power-up rows at every corner on its own but left the
+sf_cold (39.1 ns into part 0). The first of these runs also carried a new `vddl_ok` with hysteresis,
+which did not land either. It met the power-up rows at every corner on its own but left the
 static-supply decks without an operating point at tt (the margin deck by gmin and source stepping,
 and a part of the typical pattern bench on KLU and Sparse). With the landed `vddl_ok` swapped in,
-the same margin deck found its operating point in 12.6 CPU-s. A whole CI run of the branch was
-estimated at about 900 to 1,000 CPU-minutes, close to CI's 120 minutes, so it did not land.
+the same margin deck found its operating point in 12.6 CPU-s. A whole CI run of the steered
+variant was estimated at about 900 to 1,000 CPU-minutes, close to CI's 120 minutes, so it did not
+land.
 
-A whole CI run of the branch (commit 6198666, `bash .ci/run` on a clean clone, 8 cores, empty
+A third whole CI run of the steered variant (`bash .ci/run` on a clean clone, 8 cores, empty
 HOME) ended in SIGNOFF FAIL after 7,364 s, with 937 CPU-minutes in its ngspice processes. What it
 showed, all on the schematic:
 
@@ -539,7 +584,7 @@ showed, all on the schematic:
 | decoder rows | met on the 0.5 ns step limit | five corners |
 
 The planted fault in the copy's steering was caught by `read_access`. These met rows failed, so the
-branch did not land:
+steered variant did not land:
 - Threshold sample 3 at tt did not finish within the bench's 40 minutes. Every read after its
   first stalled on the trapezoidal rule at 31.3 ns, as the latches fire, and went through on its
   second run with Gear, so in those 40 minutes the sample ran 20 simulations for 11 reads, the last
@@ -552,7 +597,7 @@ branch did not land:
 - The run took 122.7 minutes, over CI's 120.
 
 The access bench's stall at ss_cold on a 0.3 ns step came where the latch decides from a common
-mode near 0.1 V (R4, saved waveforms, design notes of the branch). We ran the power-up deck of the
+mode near 0.1 V (R4, saved waveforms, design notes of that variant). We ran the power-up deck of the
 CI run at ss_cold again with column 0's latch, M, CLAMP, LEN and OK added to its saves, and it
 stopped at the same 928.4 ns, 32.9 ns into the tenth cycle. The shifted CLAMP falls from 926.0 to
 927.0 ns and LEN starts to rise at 927.5 ns, so the latch integrates for 1 to 1.5 ns. As LEN rises
@@ -566,15 +611,9 @@ search is centred on the reference level of a plain read (0.9188 V) and goes at 
 but a forced line drops by about 70 mV once OVEXT lets go. At the top of the range (VOVR
 0.9828 V) line 0 was at 0.9828 V just before the release and at 0.9158 V as SEN rose, still 4 mV
 under RBL (0.9201 V), so every column read 0. The threshold bench centres its search on the
-midpoint plus the drop that a first read measures, and the history bench needs the same. On the
-branch it now does, and a `signoff sim` run at tt gave 1.30 mV there (schematic), within the row.
-
-A second try at the `vddl_ok` with hysteresis, on the branch `vddl-ok-fix`, keeps the hysteresis
-node defined while OK is high. gmin stepping had left that node to its shunt, and OK jumped as the
-shunt fell (saved node levels at tt). With it the margin deck found its operating point at every
-corner and the power-up rows were met at every corner, but operating-point runs of the access and
-trim read decks at ff_hot failed all stepping methods, where the landed `vddl_ok` converges in
-seconds, so it did not go into the CI run above.
+midpoint plus the drop that a first read measures, and the history bench needs the same. We tried
+that in the steered variant, and a `signoff sim` run at tt gave 1.30 mV there (schematic), within
+the row. It is not in this design.
 
 ## A node named eq
 ngspice reads eq as an operator in control expressions, so a strobe node named eq broke every
