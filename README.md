@@ -54,8 +54,8 @@ make test    # the Python tests, then signoff run on every configuration
 
 `make demo` took 3.3 CPU-minutes (196 s of user and system time from `/usr/bin/time -v make
 demo`, 3 min 17 s of wall time) on an 8-core machine whose load average stayed between 9.0 and 9.7
-from other simulations. `make test` is the whole sign-off. The CI run of this design took 770.5 CPU-minutes and 123.4
-minutes on 8 cores (CPU time notes, section "The CI run of this design"). While
+from other simulations. `make test` is the whole sign-off. The CI run of this design took 112.1 minutes on 8 cores, with
+at least 790 CPU-minutes of ngspice (CPU time notes, section "The CI run of this design"). While
 working, one bench can be run at one corner, with its run folders under `build/`:
 
 ```
@@ -72,7 +72,7 @@ second column. A row marked pending stands in `signoff/pending` with its reason.
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
 | four patterns, bits wrong | 0 | 0 of 512, at 10.05 MHz | tt | met |
-| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt and fs_hot; no figure at ss_cold and sf_cold (a trim read stalls) and ff_hot (a part stalls) | five corners | pending |
+| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt, at 10.05 MHz; no figure at ss_cold and ff_hot (a part stalls), sf_cold and fs_hot (a trim read stalls) | five corners | pending |
 | V1 - Vref, worst cell | at least 120 mV | 392.1 to 410.3 mV | five corners | met |
 | Vref - V0, worst cell | at least 120 mV | 392.1 to 413.4 mV | five corners | met |
 | threshold error after trim | at most 25 mV | 2.53 to 13.25 mV at tt, ff_hot, sf_cold and fs_hot; 13.06 to 37.84 mV at ss_cold | 40 samples | pending |
@@ -80,12 +80,12 @@ second column. A row marked pending stands in `signoff/pending` with its reason.
 | Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.32 mV | 40 samples | met |
 | data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | 40 samples | met |
 | RBL spread over forced reads (own row) | at most 5 mV | at most 1.29 mV | 40 samples | met |
-| threshold shift with the read's history (own row) | at most 2 mV | 9.30 mV (tt) and 5.72 mV (ss_cold) after a cold start at 0 V, 7.26 and 1.60 mV at VDDA, 0.14 and 0.20 mV after a read of the opposite data | tt, ss_cold | pending |
+| threshold shift with the read's history (own row) | at most 2 mV | -0.72 mV (tt) and -4.65 mV (ss_cold) after a cold start at 0 V, -1.74 and -10.47 mV at VDDA, 0.30 and -0.52 mV after a read of the opposite data | tt, ss_cold | pending |
 | read access, WL rise to Q | at most 30 ns | 25.10 to 26.16 ns | five corners | met |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 222.3 uA | tt | met |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 223.8 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
-| WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.149 to 0.212 V | five corners | met |
-| bits wrong after power-up and VDDL loss (own row) | 0 | 0 (single signoff sim runs of this design) | five corners | met |
+| WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.152 to 0.220 V | five corners | met |
+| bits wrong after power-up and VDDL loss (own row) | 0 | 0 of 24 | five corners | met |
 | ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 | tt | met |
 | ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V | tt | met |
 | model against transistors | at most 8 mV | | no model yet | pending |
@@ -104,13 +104,13 @@ of the pattern before, side by side. These problems stay open, each described in
 - At ss_cold the trimmed threshold reaches 37.84 mV, where the trim taken on the ss process ends
   at code 15, the top of its range, in most columns. The steered trim sources of the plan are not
   built yet.
-- The threshold after a cold start of the bias lines misses the history row (figures above). The
-  previous reads of the history bench now address another row than the one searched, because a
-  read leaves its own row's cells lower for the next read of it. Single runs then gave at most
-  1.74 mV at tt and 10.47 mV at ss_cold, from a cold start at VDDA (design notes).
-- At ss_cold, sf_cold and ff_hot the trimmed pattern bench stops with "timestep too small", in a
-  trim read about 1 ns after SEN rises or as the latches fire. The access and margin benches run
-  on a 0.15 ns step limit, on which they get through the latch firing that stalled them at sf_cold.
+- The threshold after a cold start of the bias lines misses the history row at ss_cold (figures
+  above). The previous reads of the history bench address another row than the one searched,
+  because a read leaves its own row's cells lower for the next read of it.
+- At ss_cold, ff_hot, sf_cold and fs_hot the trimmed pattern bench stops with "timestep too
+  small", in a trim read or a pattern part, about 1 ns after SEN rises or as the latches fire from a
+  low common mode. The access, margin and power-up benches run on a 0.15 ns step limit, on which
+  they get through the latch firing that stalled them at sf_cold.
 
 A variant with the steered sense path of the plan, the overwrite select with its coupling bench and
 a one-process threshold bench was built and run but did not land. A whole CI run of it trimmed every
@@ -118,9 +118,9 @@ threshold sample that finished to within 14.82 mV, 7.45 mV at ss_cold (schematic
 rows that are met here (design notes, "The steered sense path, which did not land").
 
 The read at the worst margin corner and the 40 threshold samples, drawn by `make sense-plots`
-(schematic). The bitlines come from a `signoff sim` run of the margin bench at the five corners on
-this design, and the thresholds from the threshold bench of the CI run in the table above. Both
-were drawn from those runs' folders; the next `make test` draws them from its own run.
+(schematic). The bitlines come from the margin bench and the thresholds from the threshold bench,
+both of the CI run in the table above, drawn from its folder. The next `make test` leaves the
+folder for its own run.
 
 ![Bitlines of a read at ss_cold](doc/read_bitlines.png)
 

@@ -56,7 +56,37 @@ cycles (128).
 
 ## The CI run of this design
 
-A whole CI run of this design (`bash .ci/run` on a clean clone, 8 cores, empty HOME) ended with
+A whole CI run of this design (`bash .ci/run` on a clean clone of the commit that added the
+`vddl_ok` that follows VDDA, 8 cores, empty HOME) ended with exit 0 and both configurations SIGNOFF
+OPEN after 6,724 s (112.1 minutes). That is within CI's 120 minutes but over the 70 that the plan
+sets as the target. Nothing else ran on the machine. The minutes below are the CPU time of the
+ngspice processes, read from `/proc` every 5 s, so the last seconds of each process and processes
+shorter than 5 s (the loop bench among them) are missing, and the total is a lower bound. On 2
+cores the run would take at least 395 minutes.
+
+| bench | runs | CPU-minutes | longest run, CPU-minutes |
+|---|---|---|---|
+| `threshold` | 40 | 353.1 | 16.7 |
+| `patterns_trim` | 5 (only tt went through its parts) | 190.6 | 100.8 (tt) |
+| `patterns_tt` | 1 (four parts) | 97.1 | 97.1 |
+| `history` | 2 | 59.5 | 32.9 |
+| `powerup` | 5 | 39.8 | 8.0 |
+| `decoder` | 5 | 17.6 | 4.0 |
+| `access` | 5 | 15.7 | 3.3 |
+| `margin` | 5 | 10.3 | 2.2 |
+| `supply` | 1 | 6.5 | 6.5 |
+| in all | | 790.3 | |
+
+The power-up bench now runs on a 0.15 ns step limit and takes about 8 CPU-minutes a corner, against
+about 4.3 in the CI run before. signoff started the history bench about 100 minutes into the run,
+after the threshold samples, and it ran last. The trimmed pattern runs at ss_cold, ff_hot, sf_cold
+and fs_hot stopped early (design notes), so a CI run in which they go through all their parts would
+add about 300 CPU-minutes and would not fit in 120 minutes as it stands.
+
+## The CI run before
+
+A whole CI run of the design before the `vddl_ok` repair (`bash .ci/run` on a clean clone, 8 cores,
+empty HOME) ended with
 exit 0 and both configurations SIGNOFF OPEN after 7,405 s (123.4 minutes), with 770.5 CPU-minutes of
 user and system time. That is over the 120 minutes that CI may take, and over the 90 that we budget.
 On 2 cores it would take at least 385 minutes. One ngspice process more (the crossed corners of

@@ -163,7 +163,9 @@ latch saved. CLAMP falls from 427.2 to 429.5 ns, SENP0 and DATA0 then sit at 0.0
 (a clear 1), and as LEN rises from 0.44 to 0.97 V the latch's NMOS tail node falls from 0.68 to
 0.06 V in one 0.3 ns step, where the step collapses. That is the latch firing from a low common mode, the open fault R4
 (see "Stalls as the latches fire"). The power-up deck now runs on the 0.15 ns step limit of the
-access and margin decks, on which it read every bit right at sf_cold.
+access and margin decks, on which it read every bit right at sf_cold, and in the CI run of this
+design the power-up rows were met at all five corners (0 of 24 bits wrong, WL and PL at most
+0.220 V while VDDL is absent).
 
 ## The threshold followed the last read
 The threshold after a read decided as 0 sat 10.9 mV (tt) and 17.1 mV (ss_cold) below the threshold
@@ -527,6 +529,20 @@ and margin benches now use 0.15 ns, and both met their rows at all five corners 
 the same CI run the trimmed pattern bench stopped in a trim read at 21.3 ns (ss_cold) and 21.0 ns
 (sf_cold), about 1 ns after SEN, and in the first cycle of a part at 31.9 ns (ff_hot). None of
 these stalls' waveforms were saved, so no cause is written here.
+
+In the CI run of the design with the `vddl_ok` that follows VDDA (schematic), the trimmed pattern
+bench went through its four parts at tt only (0 of 512 bits wrong). It stopped in a trim read at
+sf_cold (bit 3, 21.2 ns) and fs_hot (bit 1, 32.03 ns), in part 0 at ff_hot (31.9 ns) and in part 1
+at ss_cold (2.52 us), where the trim codes had all come out 0. In the CI run before, fs_hot had read
+0 of 512 and ff_hot had stopped in part 2. We ran the fs_hot trim read and the ff_hot part 0 decks of
+that run again with column 0's latch saved, and both stopped at the same times. In the trim read at
+fs_hot, SENP0 and DATA0 sit at 0.63 and 0.58 V with the PMOS tail at 0.07 V, and as LEN rises from
+0.29 to 0.85 V the NMOS tail falls from 0.60 to 0.19 V in one step, then to 0.01 V. In part 0 at
+ff_hot, SENP0 and DATA0 sit at 0.00 and 0.10 V, and the NMOS tail falls from 0.64 to 0.28 V in one
+step as LEN rises from 0.39 to 0.87 V. Both are the latch firing from a low common mode, the open
+fault R4, as in the power-up stall of "Wrong bits after VDDL returns". OK stayed at VDDA in both.
+The changed `vddl_ok` moves every step of these decks, so which corners reach their stall point
+changes with it, but the stalls themselves come from the latch.
 
 ## A write fought the equalizers (open here)
 The trimmed pattern bench stopped at ff_hot 31.9 ns into the first cycle of its third part, which
