@@ -1,16 +1,15 @@
 .subckt trim_dac TB0 TB1 TB2 TB3 G TG PK YB SEN SENB SENP VDDA VSS
 
-* ENABLE
-XEN T SENB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  ; on only while SEN is high
-
 * BIT SWITCHES, ACTIVE LOW
-XB0 A0 TB0 T VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u      ; minimum, carries under 2 uA
-XB1 A1 TB1 T VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XB2 A2 TB2 T VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
-XB3 A3 TB3 T VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XB0 A0 TB0 VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u      ; minimum, carries under 2 uA
+XB1 A1 TB1 VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XB2 A2 TB2 VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XB3 A3 TB3 VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * BINARY SOURCES
-* Switches sit above the sources, so no node on the SENP side is left at VDDA between reads.
+* The sources conduct in every cycle, so SEN never moves A0 to A3. Enabled at SEN from a grounded
+* node, they lifted the shared TG line by 0.12 V (code 8) to 0.26 V (code 15) at ss_cold. It was
+* still 6 to 38 mV high at LEN, so the larger codes lost current and the trim ran out of range there.
 XA0 Y TG A0 VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; 1 LSB, 1/16 of the TG diode, gm/ID 14 at 0.53 uA/um
 XA1 Y TG A1 VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  ; 2 LSB
 XA2 Y TG A2 VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u  ; 4 LSB
@@ -21,9 +20,9 @@ XA3 Y TG A3 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5
 * shares. The cascode holds their drains near 1.9 V instead, and its gate sits on the copies'
 * cascode bias, which is decoupled.
 XAC SENP PK Y VDDA sg13_hv_pmos w=4.5u l=0.4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u   ; as wide as the four sources, so SENP keeps its load
-* Between reads Y rests on YB, just below its level in a read. Left floating it started near 0 V and
-* the sources took 10 ns of the read to charge it. At VDDA the cascode pulled SENP off the clamp.
-* A PMOS switch on SEN stopped the macro with "timestep too small" as SEN rose.
+* Between reads the sources' current goes to YB, just below Y's level in a read, so every read starts
+* Y from the same level whatever SENP latched. A PMOS switch on SEN stopped the macro with "timestep
+* too small" as SEN rose.
 XYR Y SENB YB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
 * FIXED SINK
