@@ -9,7 +9,7 @@ XB3 A3 TB3 VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u 
 * BINARY SOURCES
 * The sources conduct in every cycle, so SEN never moves A0 to A3. Enabled at SEN from a grounded
 * node, they lifted the shared TG line by 0.12 V (code 8) to 0.26 V (code 15) at ss_cold. It was
-* still 6 to 38 mV high at LEN, so the larger codes lost current and the trim ran out of range there.
+* still 11 to 43 mV high at LEN, so the larger codes lost current and the trim ran out of range there.
 XA0 Y TG A0 VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u  ; 1 LSB, 1/16 of the TG diode, gm/ID 14 at 0.53 uA/um
 XA1 Y TG A1 VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u  ; 2 LSB
 XA2 Y TG A2 VDDA sg13_hv_pmos w=1.2u l=0.4u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u  ; 4 LSB

@@ -168,8 +168,10 @@ no repair in the design yet.
      - SEN switches the trim sources and copies at their supply side, so TG moves by 0.2 to 0.3 V
        with the code and the upper half of the trim is dead at ss_cold.
      - blocker
-     - Open. The steered sources with a dump node at the clamp level are not built.
-     - pending (threshold_trimmed)
+     - The trim sources conduct in every cycle, and SEN only opens the switch that takes their
+       current to YB between reads, so TG no longer moves with the code. The copies are still enabled
+       at SEN at their supply side.
+     - ``threshold`` (threshold_trimmed); design notes
    * - R3
      - With column 0 at its flip and the other seven 150 mV away, column 0 moved by 13.4 mV (tt) and
        9.3 mV (ss_cold) at the gate through TG and PC.

@@ -21,8 +21,10 @@ lines, which the corner sets.
 
 ## Results
 
-All runs below are of this design, with the `vddl_ok` that follows VDDA, made together by one
-`make corners` run (schematic).
+All runs below are of this design, whose trim sources conduct in every cycle, made together by one
+`make corners CORNERS_JOBS=8` run (schematic). The access, decoder and power-up figures are those of
+the run before that repair to the digits shown, and the block benches, whose circuits did not change,
+gave the same figures.
 
 | bench | figure | ss_cold_passives_bcs | ff_hot_low_supply | ff_hot_passives_wcs |
 |---|---|---|---|---|
@@ -63,6 +65,19 @@ Every measure of every block bench found its event (measure_failures 0).
   ss_cold, so the case stays on the pending list. An earlier run of these corners compared the
   falling trip with the VDDL at which OUT first rose with IN high, which the rising OK gates, so it
   did not measure the shifter itself.
+
+  We tried to lift both trips above the follow level on `vddl_ok`'s block bench (schematic). With
+  the sense device at 0.8 um x 4 um in place of 1 um x 1 um and a third of a load unit for the
+  hysteresis in place of two, the falling trip sat above the follow level at the six corners run
+  (0.945 V at tt, 0.977 V at ss_cold, 1.041 V at sf_cold, 0.898 V at ff_hot, 0.829 V at fs_hot and
+  0.816 V at ff_hot_low_supply), but the rising trip reached 1.136 V at sf_cold, above the 1.08 V
+  minimum, so OK would never rise there. Weaker and stronger sense devices (0.6 um x 4 um, 1 um x
+  3 um, 0.6 um x 2 um) moved both trips together. The detector trips about 60 mV higher at sf_cold
+  than at ss_cold, while the shifters follow to 0.925 V at both, because its load current follows
+  VDDA. An operating point of the detector with VDDL at 0 V gave 1.02 uA at ss and 3.0 V, 1.08 uA at
+  sf and 3.0 V, and 1.65 uA at sf and 3.6 V, all at -20 C. A trip that fits between the follow
+  level and 1.08 V at every corner needs a load current that does not follow VDDA, which is a
+  reference with its own start-up, so none of these sizes is kept.
 
 Nothing else missed. The trim shifter's 14 ns rise at slow transistors and fast passives is
 within the block's 15 ns aim, and the codes are static during a read.

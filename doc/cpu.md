@@ -56,8 +56,39 @@ cycles (128).
 
 ## The CI run of this design
 
-A whole CI run of this design (`bash .ci/run` on a clean clone of the commit that added the
-`vddl_ok` that follows VDDA, 8 cores, empty HOME) ended with exit 0 and both configurations SIGNOFF
+A whole CI run of this design (`bash .ci/run` on a clean clone of the commit whose trim sources
+conduct in every cycle, 8 cores, empty HOME) ended with exit 0 and both configurations SIGNOFF OPEN
+after 3,060 s (51.0 minutes), within the 70 minutes that the plan sets. Nothing else ran on the
+machine apart from two single reads of about 30 s. The minutes below are the CPU time of the ngspice
+processes, read from `/proc` every 5 s. The last seconds of every process are missing, which
+matters most for the 754 short reads of the threshold bench, so the total is a lower bound. On 2
+cores the run would take at least 180 minutes.
+
+| bench | runs | CPU-minutes | longest run, CPU-minutes | start and end, minutes into the run |
+|---|---|---|---|---|
+| `patterns_trim` | 5 (ss_cold and sf_cold stopped in a part) | 157.4 | 44.7 (ff_hot) | 0.2 to 30.8 |
+| `threshold` | 40 | 102.4 | 5.8 | 4.1 to 43.2 |
+| `patterns_tt` | 1 (four parts) | 42.9 | 42.9 | 0.2 to 28.6 |
+| `history` | 2 | 21.7 | 11.4 | 42.7 to 50.9 |
+| `powerup` | 5 | 15.7 | 3.2 | 43.3 to 47.3 |
+| `decoder` | 5 | 7.0 | 1.7 | 45.1 to 48.7 |
+| `access` | 5 | 6.4 | 1.4 | 41.2 to 43.8 |
+| `margin` | 5 | 4.7 | 1.1 | 0.2 to 6.6 |
+| `supply` | 1 | 2.4 | 2.4 | 42.6 to 45.0 |
+| in all | | 360.7 | | |
+
+signoff started the six pattern runs and the margin runs at once, so up to 27 ngspice processes
+shared the cores for the first 30 minutes. A pattern part of 32 cycles took 10.3 to 11.0
+CPU-minutes (about 20 CPU-seconds a cycle), against 24 to 28 CPU-minutes for the same typical deck
+in the CI run before, so that run's machine was about twice as slow for the same work and the two
+runs' CPU-minutes compare only within each run. The trimmed runs at ff_hot and fs_hot now go
+through all their parts. The history bench starts after the access and supply benches, behind the
+40 threshold samples, and it ends the run, 2.2 minutes after the decoder bench.
+
+## The CI run before the trim repair
+
+A whole CI run of the design before it (`bash .ci/run` on a clean clone of the commit that added
+the `vddl_ok` that follows VDDA, 8 cores, empty HOME) ended with exit 0 and both configurations SIGNOFF
 OPEN after 6,724 s (112.1 minutes). That is within CI's 120 minutes but over the 70 that the plan
 sets as the target. Nothing else ran on the machine. The minutes below are the CPU time of the
 ngspice processes, read from `/proc` every 5 s, so the last seconds of each process and processes
@@ -77,13 +108,12 @@ cores the run would take at least 395 minutes.
 | `supply` | 1 | 6.5 | 6.5 |
 | in all | | 790.3 | |
 
-The power-up bench now runs on a 0.15 ns step limit and takes about 8 CPU-minutes a corner, against
-about 4.3 in the CI run before. signoff started the history bench about 100 minutes into the run,
-after the threshold samples, and it ran last. The trimmed pattern runs at ss_cold, ff_hot, sf_cold
-and fs_hot stopped early (design notes), so a CI run in which they go through all their parts would
-add about 300 CPU-minutes and would not fit in 120 minutes as it stands.
+The power-up bench ran on a 0.15 ns step limit for the first time and took about 8 CPU-minutes a
+corner, against about 4.3 in the CI run before. signoff started the history bench about 100 minutes
+into the run, after the threshold samples, and it ran last. The trimmed pattern runs at ss_cold,
+ff_hot, sf_cold and fs_hot stopped early (design notes).
 
-## The CI run before
+## The CI run before that
 
 A whole CI run of the design before the `vddl_ok` repair (`bash .ci/run` on a clean clone, 8 cores,
 empty HOME) ended with

@@ -571,7 +571,7 @@ decision" that did not land here, with their notes:
 - WE from 30 ns, trim reads run again after a stall, and a planted fault in the copy's steering.
 In two CI runs of that design on this machine, the first stopped after the operating-point
 failures below and the second because it could not finish within the session, the trimmed threshold at ss_cold came to 1.80 to 6.72 mV in the four
-samples that finished (37.84 mV here), every margin was 392.0 to 413.3 mV, and the trimmed pattern
+samples that finished (37.84 mV in the design of that time), every margin was 392.0 to 413.3 mV, and the trimmed pattern
 bench read 0 of 512 bits wrong at fs_hot. Its parts stalled at ss_cold (1.72 us into part 0) and at
 sf_cold (39.1 ns into part 0). The first of these runs also carried a new `vddl_ok` with hysteresis,
 which did not land either. It met the power-up rows at every corner on its own but left the
@@ -640,6 +640,42 @@ The plan gives the trim DAC a fixed half-LSB offset. The offset adds to every co
 and in a read alike, so it shifts the threshold at every code but cannot centre the one-sided LSB
 error of a search that keeps a bit on a 1. We keep code 1000 at zero, and the trim residual is up
 to one LSB (4 mV at tt).
+
+## The trim ran out of range at ss_cold
+The trim DAC's sources were enabled at SEN by a PMOS from VDDA, so between reads their source nodes
+sat at ground and SEN pulled them to VDDA. Every column's sources hang on TG, and that edge coupled
+into it through their gate-source capacitance, more with every bit that was on. We saved TG in two
+threshold reads of sample 1 of the threshold bench at ss_cold (schematic), one at code 15 and one at
+code 8. TG rose from 2.224 V to 2.480 V within 1 ns of SEN at code 15 and to 2.342 V at code 8, and
+at LEN it still sat 43 mV and 11 mV above its level in the design below. The larger codes therefore
+lost current. On the ss process every column's trim search ended at code 15, and the trimmed error
+at ss_cold was 33.63 and 37.84 mV in samples 1 and 2 (single `signoff sim` run).
+
+The sources now conduct in every cycle. Between reads the rest switch takes their current to YB, and
+SEN only opens that switch, so A0 to A3 never move. In the same two reads TG stays between 2.197 and
+2.263 V and sits at 2.242 V at LEN at both codes. In the CI run of this design the trimmed error of
+the 40 samples came to 3.99 to 14.12 mV, at most 13.51 mV at ss_cold, where the trim codes now
+spread from 4 to 12 (schematic). The trimmed pattern bench went through its four parts at tt, ff_hot
+and fs_hot with every bit right, where the CI run before had stopped at ff_hot in part 0 and at
+fs_hot in a trim read. The eight mirror copies are still enabled at SEN at their supply side.
+
+The sources' current now flows in the whole cycle, into the clamp while CLAMP is high and into YB or
+a latched sense node after SEN falls. The supply bench at tt gave 225.66 uA in the CI run, against
+223.77 uA in the CI run before (schematic).
+
+## The macro's trim read keeps no bit on the ss process (open)
+In the trimmed pattern bench at ss_cold, the trim reads on the ss process at 25 C and 3.3 V give
+code 0 in every column, with the old trim DAC and with the new one, while the threshold bench's trim
+reads at the same conditions gave codes 4 to 12 in the CI run. We saved column 0 in the macro's trim
+read of bit 3 (code 8, new DAC). Between OVREF's release and SEN, BL0 sits at 0.925 V and RBL at
+0.926 V. The level-shifted CLAMP crosses half swing at 30.12 ns and the level-shifted LEN at
+32.30 ns, so the sense nodes integrate for 2.2 ns, where the pins' edges are 3 ns apart and the slice
+bench, whose strobes come from the bench without level shifters, integrates for 3 ns. SENP0 and
+DATA0 leave the clamp together at 0.756 V and fall, DATA0 faster, to 0.675 and 0.646 V at LEN's half
+swing, and the latch reads 0. Every column reads 0 at each code that the search tries (8, 4, 2 and
+1). The cause is not established yet. The level shifter's falling output, which releases CLAMP, is
+its slow edge and its rising output, which fires LEN, its fast one, and that is one difference
+between the two benches that the waveforms show.
 
 ## Block notes
 
