@@ -106,7 +106,8 @@ problems stay open, each described in `doc/design_notes.md`:
   pattern part (1.502 us into part 1, 39.1 ns into part 2). At ss_cold the macro's trim reads on the
   ss process keep no bit in any column, where the threshold bench's trim reads at the same
   conditions give codes 4 to 12. In the macro the level-shifted CLAMP and LEN leave the sense nodes
-  2.2 ns of integration there, against 3 ns in the slice bench, whose strobes have no level shifter.
+  2.2 ns of integration there, against 3 ns in the slice bench, whose strobes have no level shifter,
+  and at code 15 the latch reads 1 although SENP sits 140 mV above DATA at LEN.
 - The threshold after a cold start of the bias lines from VDDA misses the history row at ss_cold
   (3.53 mV). The previous reads of the history bench address another row than the one searched,
   because a read leaves its own row's cells lower for the next read of it.

@@ -544,6 +544,18 @@ fault R4, as in the power-up stall of "Wrong bits after VDDL returns". OK stayed
 The changed `vddl_ok` moves every step of these decks, so which corners reach their stall point
 changes with it, but the stalls themselves come from the latch.
 
+In the CI run of the design whose trim sources conduct in every cycle, the trimmed pattern bench
+stopped in two writes, and in neither did a latch fire. We ran both decks again with every node
+saved. At sf_cold, part 2 stopped at 39.1 ns of its first cycle, as the level-shifted WB rose
+through 0.73 V. The REFS inverters in the ten bitline blocks had switched their outputs up 0.7 ns
+before and were still swinging by 30 to 100 mV around VDDA from one step to the next (3.655, 3.557,
+3.627, 3.582 and 3.613 V), which is the trapezoidal rule ringing on a node that only a gate loads.
+With 2 fF of wire on those nodes the cycle ran through, but they rang the same way, so that
+capacitor is not kept. At ss_cold, part 1 stopped 9.7 ns into cycle 15, its last write, as the
+level-shifted PRE fell and WLE rose together. In the last accepted step the decoder's WLN15 fell
+from 3.0 to 1.04 V, and before it the SET node of WLE's level shifter sat 0.35 to 0.41 V below
+ground. Neither cause is established.
+
 ## A write fought the equalizers (open here)
 The trimmed pattern bench stopped at ff_hot 31.9 ns into the first cycle of its third part, which
 writes all ones. We ran that part's deck again to 33 ns with every node saved (schematic, codes of
@@ -668,14 +680,21 @@ In the trimmed pattern bench at ss_cold, the trim reads on the ss process at 25 
 code 0 in every column, with the old trim DAC and with the new one, while the threshold bench's trim
 reads at the same conditions gave codes 4 to 12 in the CI run. We saved column 0 in the macro's trim
 read of bit 3 (code 8, new DAC). Between OVREF's release and SEN, BL0 sits at 0.925 V and RBL at
-0.926 V. The level-shifted CLAMP crosses half swing at 30.12 ns and the level-shifted LEN at
-32.30 ns, so the sense nodes integrate for 2.2 ns, where the pins' edges are 3 ns apart and the slice
+0.926 V. The level-shifted CLAMP crosses half swing at 30.12 ns and the level-shifted LEN at 32.30
+ns, so the sense nodes integrate for 2.2 ns, where the pins' edges are 3 ns apart and the slice
 bench, whose strobes come from the bench without level shifters, integrates for 3 ns. SENP0 and
 DATA0 leave the clamp together at 0.756 V and fall, DATA0 faster, to 0.675 and 0.646 V at LEN's half
 swing, and the latch reads 0. Every column reads 0 at each code that the search tries (8, 4, 2 and
 1). The cause is not established yet. The level shifter's falling output, which releases CLAMP, is
 its slow edge and its rising output, which fires LEN, its fast one, and that is one difference
-between the two benches that the waveforms show.
+between the two benches that the waveforms show. With the CLAMP pin moved from 28 ns to 27 ns,
+column 0 read 1 at code 8, and at 27.5 ns it read 0.
+
+The same trim read with code 15 in every column shows the latch deciding against its nodes. SENP0
+sits 140 mV above DATA0 at LEN's half swing (0.812 and 0.672 V), which is a 0, but as LEN rises
+DATA0 rises faster, passes SENP0 at 32.6 ns (1.155 against 0.985 V), and the column reads 1. At code
+8 it read 0. The decision on the ss process is therefore not monotonic in the code. This is the
+fault L1 of the design review, here against 140 mV between the nodes.
 
 ## Block notes
 
