@@ -19,7 +19,7 @@ XP X PG E VDDA sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  
 * E floats while SEN is low. After a read it rests one PMOS threshold above PG, but after a start
 * with PG at VDDA it was coupled 0.23 V below ground, and SEN's step on E then kicked PG 51 mV further
 * than after a read at ss_cold. A weak pull-up holds E just above that rest level from any start.
-XEK E VSS VDDA VDDA sg13_hv_pmos w=0.3u l=30u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u       ; 0.23 uA at ss_cold, into the clamped node
+XEK E VSS VDDA VDDA sg13_hv_pmos w=0.3u l=30u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u       ; 0.30 uA at tt, into the clamped node
 XC SENP PK X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode unit, on its own bias
 
 * COPY START LEVEL

@@ -195,6 +195,8 @@ no repair in the design yet.
      - major
      - The clamp replicas hang on their own bias NC, and NB is a stiffer diode with a MIM capacitor.
        The cold starts of the history bench read after a stated power-up wait of two idle cycles.
+       The copies' supply nodes, which floated while SEN was low and sat below ground after a start
+       from VDDA, are held by a weak pull-up from any start.
      - ``history`` (cold_0v_shift_mv, cold_vdda_shift_mv, threshold_history)
    * - R6
      - The access bench at sf_cold read 8 wrong bits on a 0.5 ns step limit and every bit right on

@@ -17,7 +17,7 @@ PARENTS = ["fe_array", "sense_core", "columns", "nyacs"]  # included by every de
 Q_LOAD_FF = 10  # standard-cell input and wire on each Q
 PIN_OHMS = 1000  # standard-cell output stage on each 1.2 V pin
 MOST_STEP_NS = 0.3
-FINE_STEP_NS = 0.15  # access, margin and power-up decks, which stalled at sf_cold on 0.3 ns as the latches fired
+FINE_STEP_NS = 0.15  # access, margin, power-up and trim-read decks, which stalled on 0.3 ns as the latches fired
 
 
 def header(title, generator="scripts/make_benches.py"):

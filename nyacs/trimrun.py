@@ -27,7 +27,9 @@ def trim_read(folder, codes, bit):
         body.append(f"meas tran q{column} find v(q{column}) at={SAMPLE_NS}n")
         body.append(f'echo "q{column} = $&q{column}"')
     lines = deck.command_header(f"NYACS trim read, bit {bit}", TRIM_TEMP, TRIM_VDD, TRIM_VDDL)
-    lines += deck.macro(waves, trim_rows()) + deck.hold_start("xnyacs.xcols.") + deck.tran(SAMPLE_NS + 2, 1)
+    # On 0.3 ns the trim reads at tt and ff_hot stopped with "timestep too small" 0.9 ns after LEN.
+    lines += deck.macro(waves, trim_rows()) + deck.hold_start("xnyacs.xcols.")
+    lines += deck.tran(SAMPLE_NS + 2, 1, most_step_ns=deck.FINE_STEP_NS)
     lines += ["", ".control", "save v(vddl) v(temperature) " + " ".join(f"v(q{c})" for c in range(8)), "run",
               *body, ".endc", ".end"]
     figures = deck.run_macro(lines, folder, f"trim_bit{bit}", [f"q{c}" for c in range(8)] + ["temp_c", "vddl_level"])

@@ -675,6 +675,24 @@ The sources' current now flows in the whole cycle, into the clamp while CLAMP is
 a latched sense node after SEN falls. The supply bench at tt gave 225.66 uA in the CI run, against
 223.77 uA in the CI run before (schematic).
 
+## A start from VDDA moved the threshold through the copies' supply node
+In the CI run of the design whose trim sources conduct in every cycle, the history bench's cold
+start with PG, PC and TG at VDDA moved the threshold at ss_cold by -3.53 mV, against the 2 mV of its
+row. We saved the held lines of column 0 in the last read of that search and in a read of the
+reference history, which follows a previous read. Until SEN the two agree within 2.5 mV on every
+held line (PG 0.4 mV, PC 0.6 mV, PK 2.5 mV, YB 1.9 mV), but the copy's supply node E, between its
+SEN switch and its mirror unit, sits at 2.624 V after a read and at -0.227 V after the cold start. E
+floats while SEN is low. After a read it settles one PMOS threshold above PG, and in the cold start
+PG's fall from VDDA coupled it below ground. SEN then steps E by 3.2 V in place of 0.4 V, and
+through the mirror unit's gate PG stood 51 mV higher at 20.5 ns, and still 6 mV higher at LEN, with
+PC 11 mV higher.
+
+A weak PMOS from VDDA (0.3 um x 30 um, gate on VSS) now holds E from any start. E then rests at
+2.778 V in both histories, and PG and PC agree within 0.3 mV at LEN. Single `signoff sim` runs of
+the history bench gave 0.90 mV at tt and 0.63 mV at ss_cold (schematic), where the CI run before
+gave 1.65 and 3.53 mV. The pull-up carries 0.30 uA a column at tt (0.23 uA at ss_cold), into the
+clamped sense node between reads and into a latched one after SEN falls.
+
 ## The macro's trim read keeps no bit on the ss process (open)
 In the trimmed pattern bench at ss_cold, the trim reads on the ss process at 25 C and 3.3 V give
 code 0 in every column, with the old trim DAC and with the new one, while the threshold bench's trim
