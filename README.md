@@ -54,8 +54,8 @@ make test    # the Python tests, then signoff run on every configuration
 
 `make demo` took 3.3 CPU-minutes (196 s of user and system time from `/usr/bin/time -v make
 demo`, 3 min 17 s of wall time) on an 8-core machine whose load average stayed between 9.0 and 9.7
-from other simulations. `make test` is the whole sign-off. The CI run of this design took 51.0 minutes on 8 cores, with
-at least 361 CPU-minutes of ngspice (CPU time notes, section "The CI run of this design"). While
+from other simulations. `make test` is the whole sign-off. The CI run of this design took 49.3 minutes on 8 cores, with
+at least 352 CPU-minutes of ngspice (CPU time notes, section "The CI run of this design"). While
 working, one bench can be run at one corner, with its run folders under `build/`:
 
 ```
@@ -72,17 +72,17 @@ second column. A row marked pending stands in `signoff/pending` with its reason.
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
 | four patterns, bits wrong | 0 | 0 of 512, at 10.05 MHz | tt | met |
-| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt, ff_hot and fs_hot, at 10.05 MHz; no figure at ss_cold and sf_cold (a part stalls) | five corners | pending |
+| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt and ff_hot, at 10.05 MHz; no figure at ss_cold and sf_cold (a part stalls) and fs_hot (a trim read stalls) | five corners | pending |
 | V1 - Vref, worst cell | at least 120 mV | 392.1 to 410.3 mV | five corners | met |
 | Vref - V0, worst cell | at least 120 mV | 392.1 to 413.4 mV | five corners | met |
-| threshold error after trim | at most 25 mV | 3.99 to 14.12 mV | 40 samples | met |
-| threshold error before trim | printed | 4.11 to 31.66 mV | 40 samples | printed |
-| Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | 40 samples | met |
+| threshold error after trim | at most 25 mV | 3.55 to 14.34 mV | 40 samples | met |
+| threshold error before trim | printed | 1.82 to 30.07 mV | 40 samples | printed |
+| Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.32 mV | 40 samples | met |
 | data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | 40 samples | met |
 | RBL spread over forced reads (own row) | at most 5 mV | at most 1.28 mV | 40 samples | met |
-| threshold shift with the read's history (own row) | at most 2 mV | -0.63 mV (tt) and 0.60 mV (ss_cold) after a cold start at 0 V, -1.65 and -3.53 mV at VDDA, 0.39 and 0.60 mV after a read of the opposite data | tt, ss_cold | pending |
+| threshold shift with the read's history (own row) | at most 2 mV | 0.39 mV (tt) and -0.40 mV (ss_cold) after a cold start at 0 V, 0.90 and -0.40 mV at VDDA, 0.39 and 0.63 mV after a read of the opposite data | tt, ss_cold | met |
 | read access, WL rise to Q | at most 30 ns | 25.10 to 26.16 ns | five corners | met |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 225.7 uA | tt | met |
+| VDDA current, continuous 10 MHz reads | at most 250 uA | 226.4 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
 | WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.152 to 0.220 V | five corners | met |
 | bits wrong after power-up and VDDL loss (own row) | 0 | 0 of 24 | five corners | met |
@@ -100,22 +100,20 @@ has resolved, so the last read no longer reaches a deciding node, and every one 
 samples now finishes with no crossed decision. The clamp replicas, NB and the copies' cascodes have
 bias lines of their own. The pattern runs go in four parts of 32 cycles, each from the stated array
 of the pattern before, side by side. The trim sources conduct in every cycle, so SEN no longer
-kicks their shared gate line, and the threshold bench trims every sample to within 14.12 mV. These
-problems stay open, each described in `doc/design_notes.md`:
-- At ss_cold and sf_cold the trimmed pattern bench stops with "timestep too small" in a write of a
-  pattern part (1.502 us into part 1, 39.1 ns into part 2). At ss_cold the macro's trim reads on the
-  ss process keep no bit in any column, where the threshold bench's trim reads at the same
-  conditions give codes 4 to 12. In the macro the level-shifted CLAMP and LEN leave the sense nodes
-  2.2 ns of integration there, against 3 ns in the slice bench, whose strobes have no level shifter,
-  and at code 15 the latch reads 1 although SENP sits 140 mV above DATA at LEN.
-- The threshold after a cold start of the bias lines from VDDA misses the history row at ss_cold
-  (3.53 mV). The previous reads of the history bench address another row than the one searched,
-  because a read leaves its own row's cells lower for the next read of it.
+kicks their shared gate line, and the copies' supply nodes are held by a weak pull-up between reads,
+so SEN steps them by the same amount from any start. The threshold bench trims every sample to within
+14.34 mV, and the history row is met at both of its corners. These problems stay open, each described
+in `doc/design_notes.md`:
+- The trimmed pattern bench stops with "timestep too small" at ss_cold (1.724 us into part 0), at
+  sf_cold (39.1 ns into part 2, in its first write) and at fs_hot (in the trim read of bit 1, on the
+  0.15 ns step limit), so those corners give no figure.
 - The latch still fires from a common mode where its NMOS pair barely conducts (R4 in the design
-  review). In the CI run 74 of the 680 threshold reads stopped with "timestep too small" on the
-  damped trapezoidal rule and ran again with tighter integration. The access, margin and power-up
-  benches run on a 0.15 ns step limit, on which they get through the latch firing that stalled them
-  at sf_cold.
+  review). In a trim read on the ss process it read 1 with SENP 140 mV above DATA at LEN, and in the
+  CI run 77 of the 685 threshold reads stopped with "timestep too small" on the damped trapezoidal
+  rule and ran again with tighter integration. The access, margin, power-up and trim-read decks run
+  on a 0.15 ns step limit, on which they got through latch firings that stalled them on 0.3 ns.
+- In the macro the level-shifted CLAMP and LEN leave the sense nodes about 2.2 ns of integration on
+  the ss process, against 3 ns in the slice bench, whose strobes have no level shifter.
 
 A variant with the steered sense path of the plan, the overwrite select with its coupling bench and
 a one-process threshold bench was built and run but did not land. A whole CI run of it trimmed every

@@ -21,10 +21,10 @@ lines, which the corner sets.
 
 ## Results
 
-All runs below are of this design, whose trim sources conduct in every cycle, made together by one
-`make corners CORNERS_JOBS=8` run (schematic). The access, decoder and power-up figures are those of
-the run before that repair to the digits shown, and the block benches, whose circuits did not change,
-gave the same figures.
+All runs below are of this design, whose trim sources conduct in every cycle and whose copies'
+supply nodes have their pull-up, made together by one `make corners CORNERS_JOBS=8` run (schematic).
+The access, decoder and power-up figures are those of the runs before both repairs to the digits
+shown, and the block benches, whose circuits did not change, gave the same figures.
 
 | bench | figure | ss_cold_passives_bcs | ff_hot_low_supply | ff_hot_passives_wcs |
 |---|---|---|---|---|

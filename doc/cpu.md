@@ -56,13 +56,46 @@ cycles (128).
 
 ## The CI run of this design
 
-A whole CI run of this design (`bash .ci/run` on a clean clone of the commit whose trim sources
-conduct in every cycle, 8 cores, empty HOME) ended with exit 0 and both configurations SIGNOFF OPEN
-after 3,060 s (51.0 minutes), within the 70 minutes that the plan sets. Nothing else ran on the
-machine apart from two single reads of about 30 s. The minutes below are the CPU time of the ngspice
-processes, read from `/proc` every 5 s. The last seconds of every process are missing, which
-matters most for the 754 short reads of the threshold bench, so the total is a lower bound. On 2
-cores the run would take at least 180 minutes.
+A whole CI run of this design (`bash .ci/run` on a clean clone, 8 cores, empty HOME) ended with exit
+0 and both configurations SIGNOFF OPEN after 2,956 s (49.3 minutes), within the 70 minutes that the
+plan sets. Nothing else ran on the machine apart from one operating point of about 10 s. The minutes
+below are the CPU time of the ngspice processes, read from `/proc` every 5 s. The last seconds of
+every process are missing, which matters most for the about 770 short reads of the threshold and
+history benches, so the total is a lower bound. On 2 cores the run would take at least 176 minutes.
+A CI run of the same design with the trim reads still on 0.3 ns was stopped after 13 minutes, once
+its trim reads at tt and ff_hot had stopped (design notes).
+
+| bench | runs | CPU-minutes | longest run, CPU-minutes | start and end, minutes into the run |
+|---|---|---|---|---|
+| `patterns_trim` | 5 (ss_cold and sf_cold stopped in a part, fs_hot in a trim read) | 140.5 | 52.8 (ff_hot) | 0.2 to 32.3 |
+| `threshold` | 40 | 104.7 | 6.3 | 4.3 to 43.4 |
+| `patterns_tt` | 1 (four parts) | 51.6 | 51.6 | 0.2 to 30.0 |
+| `history` | 2 | 20.2 | 10.9 | 42.4 to 49.2 |
+| `powerup` | 5 | 13.1 | 2.7 | 42.6 to 46.5 |
+| `margin` | 5 | 6.7 | 1.4 | 0.2 to 5.8 |
+| `access` | 5 | 6.6 | 1.4 | 40.1 to 42.7 |
+| `decoder` | 5 | 6.3 | 1.5 | 43.7 to 47.1 |
+| `supply` | 1 | 2.3 | 2.3 | 41.3 to 43.6 |
+| in all | | 352.0 | | |
+
+signoff started the six pattern runs and the margin runs at once, so up to 23 ngspice processes
+shared the cores for the first 30 minutes. A pattern part of 32 cycles took about 13 CPU-minutes
+(about 24 CPU-seconds a cycle), against 24 to 28 CPU-minutes for the same typical deck in the CI run
+of the design before the trim repair, so that run's machine was about twice as slow for the same
+work, and CPU-minutes compare only within a run. The trimmed runs at tt and ff_hot went through all
+their parts. The history bench starts after the access and supply benches, behind the 40 threshold
+samples, and it ends the run, 2.1 minutes after the decoder bench. In 77 of the 685 threshold reads
+the damped trapezoidal rule stopped and the read ran again with tighter integration.
+
+## The CI run of the trim repair
+
+A whole CI run of the commit whose trim sources conduct in every cycle, before the copies' supply
+nodes had their pull-up and the trim reads their 0.15 ns step limit (`bash .ci/run` on a clean
+clone, 8 cores, empty HOME), ended with exit 0 and both configurations SIGNOFF OPEN after 3,060 s
+(51.0 minutes). Nothing else ran on the machine apart from two single reads of about 30 s. The
+minutes below are the CPU time of the ngspice processes, read from `/proc` every 5 s. The last
+seconds of every process are missing, which matters most for the 754 short reads of the threshold
+bench, so the total is a lower bound. On 2 cores the run would take at least 180 minutes.
 
 | bench | runs | CPU-minutes | longest run, CPU-minutes | start and end, minutes into the run |
 |---|---|---|---|---|
@@ -76,14 +109,6 @@ cores the run would take at least 180 minutes.
 | `margin` | 5 | 4.7 | 1.1 | 0.2 to 6.6 |
 | `supply` | 1 | 2.4 | 2.4 | 42.6 to 45.0 |
 | in all | | 360.7 | | |
-
-signoff started the six pattern runs and the margin runs at once, so up to 27 ngspice processes
-shared the cores for the first 30 minutes. A pattern part of 32 cycles took 10.3 to 11.0
-CPU-minutes (about 20 CPU-seconds a cycle), against 24 to 28 CPU-minutes for the same typical deck
-in the CI run before, so that run's machine was about twice as slow for the same work and the two
-runs' CPU-minutes compare only within each run. The trimmed runs at ff_hot and fs_hot now go
-through all their parts. The history bench starts after the access and supply benches, behind the
-40 threshold samples, and it ends the run, 2.2 minutes after the decoder bench.
 
 ## The CI run before the trim repair
 

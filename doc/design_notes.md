@@ -556,6 +556,15 @@ level-shifted PRE fell and WLE rose together. In the last accepted step the deco
 from 3.0 to 1.04 V, and before it the SET node of WLE's level shifter sat 0.35 to 0.41 V below
 ground. Neither cause is established.
 
+With the pull-up on the copies' supply node added, a CI run stopped early showed the trim reads of
+the trimmed pattern bench stopping with "timestep too small" at tt (bit 0, 31.98 ns) and ff_hot (bit
+1, 31.94 ns), 0.9 ns after the LEN pin rose, on the 0.3 ns step limit. The same two decks ran
+through on 0.15 ns, the limit of the access, margin and power-up decks, so the trim reads now use it
+too. Their waveforms were not saved, so no cause is written here. In the CI run of this design the
+trim reads at tt and ff_hot ran through, but the one of bit 1 at fs_hot stopped at 32.17 ns on 0.15
+ns, and the parts stopped at ss_cold (1.724 us into part 0, 32.6 ns into a read cycle) and at
+sf_cold (39.1 ns into part 2, as before).
+
 ## A write fought the equalizers (open here)
 The trimmed pattern bench stopped at ff_hot 31.9 ns into the first cycle of its third part, which
 writes all ones. We ran that part's deck again to 33 ns with every node saved (schematic, codes of
@@ -665,15 +674,17 @@ at ss_cold was 33.63 and 37.84 mV in samples 1 and 2 (single `signoff sim` run).
 
 The sources now conduct in every cycle. Between reads the rest switch takes their current to YB, and
 SEN only opens that switch, so A0 to A3 never move. In the same two reads TG stays between 2.197 and
-2.263 V and sits at 2.242 V at LEN at both codes. In the CI run of this design the trimmed error of
+2.263 V and sits at 2.242 V at LEN at both codes. In the CI run of this change the trimmed error of
 the 40 samples came to 3.99 to 14.12 mV, at most 13.51 mV at ss_cold, where the trim codes now
 spread from 4 to 12 (schematic). The trimmed pattern bench went through its four parts at tt, ff_hot
 and fs_hot with every bit right, where the CI run before had stopped at ff_hot in part 0 and at
-fs_hot in a trim read. The eight mirror copies are still enabled at SEN at their supply side.
+fs_hot in a trim read. In the CI run of this design, with the copies' pull-up below, the 40 samples
+came to 3.55 to 14.34 mV, and the trimmed pattern bench went through at tt and ff_hot. The eight
+mirror copies are still enabled at SEN at their supply side.
 
 The sources' current now flows in the whole cycle, into the clamp while CLAMP is high and into YB or
-a latched sense node after SEN falls. The supply bench at tt gave 225.66 uA in the CI run, against
-223.77 uA in the CI run before (schematic).
+a latched sense node after SEN falls. The supply bench at tt gave 225.66 uA in the CI run of this
+change and 226.41 uA in that of this design, against 223.77 uA in the CI run before (schematic).
 
 ## A start from VDDA moved the threshold through the copies' supply node
 In the CI run of the design whose trim sources conduct in every cycle, the history bench's cold
@@ -690,11 +701,12 @@ PC 11 mV higher.
 A weak PMOS from VDDA (0.3 um x 30 um, gate on VSS) now holds E from any start. E then rests at
 2.778 V in both histories, and PG and PC agree within 0.3 mV at LEN. Single `signoff sim` runs of
 the history bench gave 0.90 mV at tt and 0.63 mV at ss_cold (schematic), where the CI run before
-gave 1.65 and 3.53 mV. The pull-up carries 0.30 uA a column at tt (0.23 uA at ss_cold), into the
-clamped sense node between reads and into a latched one after SEN falls.
+gave 1.65 and 3.53 mV, and the CI run of this design gave the same 0.90 and 0.63 mV. The pull-up
+carries 0.30 uA a column at tt (0.23 uA at ss_cold), into the clamped sense node between reads and
+into a latched one after SEN falls.
 
-## The macro's trim read keeps no bit on the ss process (open)
-In the trimmed pattern bench at ss_cold, the trim reads on the ss process at 25 C and 3.3 V give
+## The macro's trim read kept no bit on the ss process
+In the trimmed pattern bench at ss_cold, the trim reads on the ss process at 25 C and 3.3 V gave
 code 0 in every column, with the old trim DAC and with the new one, while the threshold bench's trim
 reads at the same conditions gave codes 4 to 12 in the CI run. We saved column 0 in the macro's trim
 read of bit 3 (code 8, new DAC). Between OVREF's release and SEN, BL0 sits at 0.925 V and RBL at
@@ -702,17 +714,19 @@ read of bit 3 (code 8, new DAC). Between OVREF's release and SEN, BL0 sits at 0.
 ns, so the sense nodes integrate for 2.2 ns, where the pins' edges are 3 ns apart and the slice
 bench, whose strobes come from the bench without level shifters, integrates for 3 ns. SENP0 and
 DATA0 leave the clamp together at 0.756 V and fall, DATA0 faster, to 0.675 and 0.646 V at LEN's half
-swing, and the latch reads 0. Every column reads 0 at each code that the search tries (8, 4, 2 and
-1). The cause is not established yet. The level shifter's falling output, which releases CLAMP, is
-its slow edge and its rising output, which fires LEN, its fast one, and that is one difference
-between the two benches that the waveforms show. With the CLAMP pin moved from 28 ns to 27 ns,
-column 0 read 1 at code 8, and at 27.5 ns it read 0.
+swing, and the latch reads 0. With the CLAMP pin moved from 28 ns to 27 ns, column 0 read 1 at code
+8, and at 27.5 ns it read 0. Each trim read is the first read of its own deck, and in its operating
+point the copies' supply nodes E sat at 0.04 V, as after the history bench's cold start from VDDA
+(above). With E held by its pull-up, the trim reads of the CI run gave code 8 in every column at
+ss_cold. The shorter integration in the macro stays, and its effect on the trim was not measured on
+its own.
 
-The same trim read with code 15 in every column shows the latch deciding against its nodes. SENP0
-sits 140 mV above DATA0 at LEN's half swing (0.812 and 0.672 V), which is a 0, but as LEN rises
-DATA0 rises faster, passes SENP0 at 32.6 ns (1.155 against 0.985 V), and the column reads 1. At code
-8 it read 0. The decision on the ss process is therefore not monotonic in the code. This is the
-fault L1 of the design review, here against 140 mV between the nodes.
+The same trim read with code 15 in every column, from the operating point with E at 0.04 V, shows
+the latch deciding against its nodes. SENP0 sits 140 mV above DATA0 at LEN's half swing (0.812 and
+0.672 V), which is a 0, but as LEN rises DATA0 rises faster, passes SENP0 at 32.6 ns (1.155 against
+0.985 V), and the column reads 1. At code 8 it read 0, so the decision was not monotonic in the
+code. This is the fault L1 of the design review, here against 140 mV between the nodes, and it stays
+open.
 
 ## Block notes
 
