@@ -45,6 +45,7 @@ stayed within their resolution.
 | 0.15 ns step limit in place of 0.3 ns | power-up, the design with the `vddl_ok` that follows VDDA | stall at sf_cold at 431.25 ns; about 260 CPU-s a run in the CI run of the design before | 473 to 492 CPU-s a run at tt, ss_cold, ff_hot and fs_hot, four runs beside four others | every bit right at the five corners; kept, because 0.3 ns stalled |
 | pin sources as behavioural sources on pwl(time), which set no breakpoints | first three cycles of a pattern part, tt, run beside the base | 1,506 accepted timepoints, 6,174 iterations, 132.7 s of transient | 1,221 timepoints, 5,632 iterations, 128.1 s | 3% of the time, so not kept |
 | 0.5 ns step limit in place of 0.3 ns | the same three cycles | 1,506 timepoints, 6,174 iterations | 1,202 timepoints, 5,461 iterations | about 12% fewer iterations; not allowed while the step check differs on 0.5 ns at sf_cold |
+| 0.15 ns step limit in place of 0.3 ns | trim reads of bit 0 at tt and bit 1 at ff_hot, the design with the copies' pull-up | stall at 31.98 and 31.94 ns | both ran through | kept for every trim read; the CPU cost was not compared |
 
 The KLU-only lever was not applied to the sense slice, where it took more operating-point
 iterations and other timepoints.
