@@ -20,8 +20,8 @@ XA3 Y TG A3 VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5
 * shares. The cascode holds their drains near 1.9 V instead, and its gate sits on the copies'
 * cascode bias, which is decoupled.
 XAC SENP PK Y VDDA sg13_hv_pmos w=4.5u l=0.4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u   ; as wide as the four sources, so SENP keeps its load
-* Between reads the sources' current goes to YB, just below Y's level in a read, so every read starts
-* Y from the same level whatever SENP latched. A PMOS switch on SEN stopped the macro with "timestep
+* Between reads the sources' current goes to YB, just below Y's level in a read, so Y starts each
+* read from YB and not from the latched SENP. A PMOS switch on SEN stopped the macro with "timestep
 * too small" as SEN rose.
 XYR Y SENB YB VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
 
