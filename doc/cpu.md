@@ -57,36 +57,39 @@ cycles (128).
 
 ## The CI run of this design
 
-A whole CI run of this design (`bash .ci/run` on a clean clone, 8 cores, empty HOME) ended with exit
-0 and both configurations SIGNOFF OPEN after 2,956 s (49.3 minutes), within the 70 minutes that the
-plan sets. Nothing else ran on the machine apart from one operating point of about 10 s. The minutes
-below are the CPU time of the ngspice processes, read from `/proc` every 5 s. The last seconds of
-every process are missing, which matters most for the about 770 short reads of the threshold and
-history benches, so the total is a lower bound. On 2 cores the run would take at least 176 minutes.
-A CI run of the same design with the trim reads still on 0.3 ns was stopped after 13 minutes, once
-its trim reads at tt and ff_hot had stopped (design notes).
+A whole CI run of this design (`bash .ci/run` on a fresh clone of main, 8 cores, empty HOME) ended
+with exit 0 and both configurations SIGNOFF OPEN after 2,519 s (42.0 minutes), within the 70 minutes
+that the plan sets. Nothing else ran on the machine. The minutes below are the CPU time of the
+ngspice processes, read from `/proc` every 5 s. The last seconds of every process are missing, which
+matters most for the about 770 short reads of the threshold and history benches, so the total is a
+lower bound. On 2 cores the run would take at least 147 minutes. An earlier whole run of the same
+circuits and benches took 2,956 s with the same figures, and a run with the trim reads still on
+0.3 ns was stopped after 13 minutes, once its trim reads at tt and ff_hot had stopped (design notes).
 
 | bench | runs | CPU-minutes | longest run, CPU-minutes | start and end, minutes into the run |
 |---|---|---|---|---|
-| `patterns_trim` | 5 (ss_cold and sf_cold stopped in a part, fs_hot in a trim read) | 140.5 | 52.8 (ff_hot) | 0.2 to 32.3 |
-| `threshold` | 40 | 104.7 | 6.3 | 4.3 to 43.4 |
-| `patterns_tt` | 1 (four parts) | 51.6 | 51.6 | 0.2 to 30.0 |
-| `history` | 2 | 20.2 | 10.9 | 42.4 to 49.2 |
-| `powerup` | 5 | 13.1 | 2.7 | 42.6 to 46.5 |
-| `margin` | 5 | 6.7 | 1.4 | 0.2 to 5.8 |
-| `access` | 5 | 6.6 | 1.4 | 40.1 to 42.7 |
-| `decoder` | 5 | 6.3 | 1.5 | 43.7 to 47.1 |
-| `supply` | 1 | 2.3 | 2.3 | 41.3 to 43.6 |
-| in all | | 352.0 | | |
+| `patterns_trim` | 5 (ss_cold and sf_cold stopped in a part, fs_hot in a trim read) | 105.7 | 39.8 | 0.2 to 24.3 |
+| `threshold` | 40 | 97.6 | 4.6 | 2.8 to 36.0 |
+| `patterns_tt` | 1 (four parts) | 38.0 | 38.0 | 0.2 to 22.1 |
+| `history` | 2 | 19.5 | 10.3 | 35.3 to 42.0 |
+| `powerup` | 5 | 13.4 | 2.8 | 35.4 to 38.9 |
+| `access` | 5 | 7.1 | 1.5 | 32.8 to 35.4 |
+| `decoder` | 5 | 6.1 | 1.5 | 36.6 to 39.9 |
+| `margin` | 5 | 4.3 | 1.0 | 0.2 to 3.8 |
+| `supply` | 1 | 2.6 | 2.6 | 34.0 to 36.5 |
+| in all | | 294.2 | | |
 
-signoff started the six pattern runs and the margin runs at once, so up to 23 ngspice processes
-shared the cores for the first 30 minutes. A pattern part of 32 cycles took about 13 CPU-minutes
-(about 24 CPU-seconds a cycle), against 24 to 28 CPU-minutes for the same typical deck in the CI run
-of the design before the trim repair, so that run's machine was about twice as slow for the same
-work, and CPU-minutes compare only within a run. The trimmed runs at tt and ff_hot went through all
-their parts. The history bench starts after the access and supply benches, behind the 40 threshold
+signoff started the six pattern runs and the margin runs at once, and each pattern run starts its
+four parts side by side, so up to 23 ngspice processes shared the cores for the first 24 minutes.
+That breaks the plan's rule of one ngspice process a bench, which needs the pattern runs restructured
+before it can hold. A pattern part of 32 cycles took about 9.5 CPU-minutes (about 18 CPU-seconds a
+cycle), against 24 to 28 CPU-minutes for the same typical deck in the CI run of the design before
+the trim repair, so that run's machine was more than twice as slow for the same work, and
+CPU-minutes compare only within a run. The trimmed runs at tt and ff_hot went through all their
+parts. The history bench starts after the access and supply benches, behind the 40 threshold
 samples, and it ends the run, 2.1 minutes after the decoder bench. In 77 of the 685 threshold reads
-the damped trapezoidal rule stopped and the read ran again with tighter integration.
+the damped trapezoidal rule stopped and the read ran again with tighter integration, which the plan
+does not allow in a passing CI. No pattern part ran twice.
 
 ## The CI run of the trim repair
 
