@@ -85,8 +85,13 @@ def access(most_step_ns=deck.FINE_STEP_NS):
     return lines + control(body, save)
 
 
+ONES_ROWS = [cycle.row_word(byte) for byte in cycle.PATTERNS["ones"]]
+
+
 def supply():
-    accesses = [Access("read", row, cycle.CHECKERBOARD[row]) for row in range(6)]
+    # Every row holds all ones, the stored data that draws the most VDDA current in continuous reads
+    # (design notes); checkerboard rows draw about 22 uA less.
+    accesses = [Access("read", row, cycle.PATTERNS["ones"][row]) for row in range(6)]
     waves = cycle.stimulus(accesses)
     body = deck.sample_checks(accesses) + [
         f"meas tran idd avg i(vvdda) from={cycle.PERIOD_NS:g}n to={6 * cycle.PERIOD_NS:g}n",
@@ -97,8 +102,8 @@ def supply():
     save = ["v(vddl)", "i(vvdda)"] + [f"v(q{column})" for column in range(8)]
     # With the hold delay the damped trapezoidal rule stalled this deck at tt as the fourth read's
     # latches fired, and second-order Gear ran it through.
-    lines = deck.header("NYACS average VDDA current in continuous 10 MHz reads")
-    lines += deck.macro(waves, CHECKERBOARD_ROWS) + deck.tran(6 * cycle.PERIOD_NS, method=deck.GEAR)
+    lines = deck.header("NYACS average VDDA current in continuous 10 MHz reads of all-ones rows")
+    lines += deck.macro(waves, ONES_ROWS) + deck.tran(6 * cycle.PERIOD_NS, method=deck.GEAR)
     return lines + control(body, save)
 
 
