@@ -33,7 +33,7 @@ Xio_rblb RBLB OVB PRE OVR WB VSS VSS VDDA VSS bl_io
 Xshort RBL RBLB REFS VDDA VSS ref_io
 
 * SENSE CORE
-Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1 TB1_2 TB1_3
+Xcore BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN WB TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1 TB1_2 TB1_3
 + TB2_0 TB2_1 TB2_2 TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1 TB5_2 TB5_3
 + TB6_0 TB6_1 TB6_2 TB6_3 TB7_0 TB7_1 TB7_2 TB7_3 SENP0 SENP1 SENP2 SENP3 SENP4 SENP5 SENP6 SENP7
 + NB NC VDDA VSS sense_core

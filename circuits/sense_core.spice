@@ -1,5 +1,5 @@
-.subckt sense_core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN TB0_0 TB0_1 TB0_2 TB0_3 TB1_0 TB1_1
-+ TB1_2 TB1_3 TB2_0 TB2_1 TB2_2 TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1
+.subckt sense_core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 RBL RBLB SEN WB TB0_0 TB0_1 TB0_2 TB0_3 TB1_0
++ TB1_1 TB1_2 TB1_3 TB2_0 TB2_1 TB2_2 TB2_3 TB3_0 TB3_1 TB3_2 TB3_3 TB4_0 TB4_1 TB4_2 TB4_3 TB5_0 TB5_1
 + TB5_2 TB5_3 TB6_0 TB6_1 TB6_2 TB6_3 TB7_0 TB7_1 TB7_2 TB7_3 SENP0 SENP1 SENP2 SENP3 SENP4 SENP5
 + SENP6 SENP7 NB NC VDDA VSS
 
@@ -17,14 +17,14 @@ Xcol6 BL6 SEN SENB NB G6 PG PK SENP6 VDDA VSS col_vi
 Xcol7 BL7 SEN SENB NB G7 PG PK SENP7 VDDA VSS col_vi
 
 * TRIM
-Xtrim0 TB0_0 TB0_1 TB0_2 TB0_3 G0 TG PK YB SEN SENB SENP0 VDDA VSS trim_dac
-Xtrim1 TB1_0 TB1_1 TB1_2 TB1_3 G1 TG PK YB SEN SENB SENP1 VDDA VSS trim_dac
-Xtrim2 TB2_0 TB2_1 TB2_2 TB2_3 G2 TG PK YB SEN SENB SENP2 VDDA VSS trim_dac
-Xtrim3 TB3_0 TB3_1 TB3_2 TB3_3 G3 TG PK YB SEN SENB SENP3 VDDA VSS trim_dac
-Xtrim4 TB4_0 TB4_1 TB4_2 TB4_3 G4 TG PK YB SEN SENB SENP4 VDDA VSS trim_dac
-Xtrim5 TB5_0 TB5_1 TB5_2 TB5_3 G5 TG PK YB SEN SENB SENP5 VDDA VSS trim_dac
-Xtrim6 TB6_0 TB6_1 TB6_2 TB6_3 G6 TG PK YB SEN SENB SENP6 VDDA VSS trim_dac
-Xtrim7 TB7_0 TB7_1 TB7_2 TB7_3 G7 TG PK YB SEN SENB SENP7 VDDA VSS trim_dac
+Xtrim0 TB0_0 TB0_1 TB0_2 TB0_3 G0 TG PK YB SEN SENB WBD SENP0 VDDA VSS trim_dac
+Xtrim1 TB1_0 TB1_1 TB1_2 TB1_3 G1 TG PK YB SEN SENB WBD SENP1 VDDA VSS trim_dac
+Xtrim2 TB2_0 TB2_1 TB2_2 TB2_3 G2 TG PK YB SEN SENB WBD SENP2 VDDA VSS trim_dac
+Xtrim3 TB3_0 TB3_1 TB3_2 TB3_3 G3 TG PK YB SEN SENB WBD SENP3 VDDA VSS trim_dac
+Xtrim4 TB4_0 TB4_1 TB4_2 TB4_3 G4 TG PK YB SEN SENB WBD SENP4 VDDA VSS trim_dac
+Xtrim5 TB5_0 TB5_1 TB5_2 TB5_3 G5 TG PK YB SEN SENB WBD SENP5 VDDA VSS trim_dac
+Xtrim6 TB6_0 TB6_1 TB6_2 TB6_3 G6 TG PK YB SEN SENB WBD SENP6 VDDA VSS trim_dac
+Xtrim7 TB7_0 TB7_1 TB7_2 TB7_3 G7 TG PK YB SEN SENB WBD SENP7 VDDA VSS trim_dac
 
 * TRIM BIAS
 * Two halves, one on each reference converter gate, so that every gate node carries the same gate load as a
@@ -71,6 +71,15 @@ XCPK VDDA PK cap_cmim w=11.5u l=11.5u                                           
 * cascodes share its current, so YB sits about an LSB's level lower and passes almost nothing to SENP.
 XYA YB TG VDDA VDDA sg13_hv_pmos w=2.4u l=0.4u ng=1 as=0.82p ad=0.82p ps=5.48u pd=5.48u  ; as the 8-LSB source
 XYC VSS PK YB VDDA sg13_hv_pmos w=4.5u l=0.4u ng=1 as=1.53p ad=1.53p ps=9.68u pd=9.68u  ; as the trim cascode
+
+* TRIM ENABLE BUFFER
+* The eight enable gates on WB itself slowed its fall at 75 ns, where PRE starts the bitline
+* discharge as WB releases the writeback drivers, and the bitline blocks drew 1 uA more in reads
+* of all-ones rows at tt. The buffer loads WB with one small inverter.
+XWN1 WBI WB VSS VSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u
+XWP1 WBI WB VDDA VDDA sg13_hv_pmos w=0.6u l=0.4u ng=1 as=0.20p ad=0.20p ps=1.88u pd=1.88u
+XWN2 WBD WBI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; drives the eight enable gates
+XWP2 WBD WBI VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SEN INVERTER
 * SENB turns on the eight mirror copies. Slower than SEN, it left the converters sinking alone and

@@ -5,8 +5,8 @@ The plan was reviewed before design began by reviewers who had only the specific
 Each row below is a fault they showed with a worked case, the fix now in the design, and the run
 that covers it. Rows 9 and 10 come from a second reading of the plan, rows 11 to 13 from the runs
 of the first landing, rows S1 to S5 from a reading of the revised sense plan, rows R1 to R7 from a
-review of the second landing's netlists and waveforms, and rows P1 to P5 from a reading of the third
-revision of the plan. A row whose cover is a pending row is not shown yet, and a row marked open has
+review of the second landing's netlists and waveforms, row R8 from a run of the supply bench on
+all-ones rows, and rows P1 to P5 from a reading of the third revision of the plan. A row whose cover is a pending row is not shown yet, and a row marked open has
 no repair in the design yet.
 
 .. list-table::
@@ -168,9 +168,9 @@ no repair in the design yet.
      - SEN switches the trim sources and copies at their supply side, so TG moves by 0.2 to 0.3 V
        with the code and the upper half of the trim is dead at ss_cold.
      - blocker
-     - The trim sources conduct in every cycle, and SEN only opens the switch that takes their
-       current to YB between reads, so TG no longer moves with the code. The copies are still enabled
-       at SEN at their supply side.
+     - The trim sources conduct from WB's fall, 45 ns before SEN, to WB's rise after the decision,
+       and SEN only opens the switch that takes their current to YB between reads, so TG no longer
+       moves with the code at SEN. The copies are still enabled at SEN at their supply side.
      - ``threshold`` (threshold_trimmed); design notes
    * - R3
      - With column 0 at its flip and the other seven 150 mV away, column 0 moved by 13.4 mV (tt) and
@@ -213,6 +213,12 @@ no repair in the design yet.
        shifters' start states in the macro decks, with one run again on Sparse where KLU finds no
        operating point. One ngspice process a threshold sample is not built.
      - ``doc/cpu.md``
+   * - R8
+     - Trim sources conducting in every cycle fed latched sense nodes after the decision: reads of
+       all-ones rows drew 250.92 uA at tt.
+     - minor
+     - A WB-gated, buffered enable cuts the sources from 37 to 75 ns.
+     - ``supply`` (read_current, all-ones rows)
    * - P1
      - The threshold test forces all eight data lines, so no row measures a column's shift with its
        neighbours at V1 or V0.

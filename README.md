@@ -82,7 +82,7 @@ second column. A row marked pending stands in `signoff/pending` with its reason.
 | RBL spread over forced reads (own row) | at most 5 mV | at most 1.28 mV | 40 samples | met |
 | threshold shift with the read's history (own row) | at most 2 mV | 0.39 mV (tt) and -0.40 mV (ss_cold) after a cold start at 0 V, 0.90 and -0.40 mV at VDDA, 0.39 and 0.63 mV after a read of the opposite data | tt, ss_cold | met |
 | read access, WL rise to Q | at most 30 ns | 25.10 to 26.16 ns | five corners | met |
-| VDDA current, continuous 10 MHz reads | at most 250 uA | 226.4 uA | tt | met |
+| VDDA current, continuous 10 MHz reads of all-ones rows, the data that draws the most | at most 250 uA | 248.0 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
 | WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.152 to 0.220 V | five corners | met |
 | bits wrong after power-up and VDDL loss (own row) | 0 | 0 of 24 | five corners | met |
@@ -99,8 +99,8 @@ lines after the reference short. The output hold latch loads about 2 ns after LE
 has resolved, so the last read no longer reaches a deciding node, and every one of the 40 threshold
 samples now finishes with no crossed decision. The clamp replicas, NB and the copies' cascodes have
 bias lines of their own. The pattern runs go in four parts of 32 cycles, each from the stated array
-of the pattern before, side by side. The trim sources conduct in every cycle, so SEN no longer
-kicks their shared gate line, and the copies' supply nodes are held by a weak pull-up between reads,
+of the pattern before, side by side. The trim sources conduct from WB's fall to its next rise, so
+SEN never kicks their shared gate line and no source feeds a latched sense node, and the copies' supply nodes are held by a weak pull-up between reads,
 so SEN steps them by the same amount from any start. The threshold bench trims every sample to within
 14.34 mV, and the history row is met at both of its corners. These problems stay open, each described
 in `doc/design_notes.md`:

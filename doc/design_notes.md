@@ -672,8 +672,8 @@ at LEN it still sat 43 mV and 11 mV above its level in the design below. The lar
 lost current. On the ss process every column's trim search ended at code 15, and the trimmed error
 at ss_cold was 33.63 and 37.84 mV in samples 1 and 2 (single `signoff sim` run).
 
-The sources now conduct in every cycle. Between reads the rest switch takes their current to YB, and
-SEN only opens that switch, so A0 to A3 never move. In the same two reads TG stays between 2.197 and
+The sources were then made to conduct in every cycle. Between reads the rest switch takes their
+current to YB, and SEN only opens that switch, so A0 to A3 never move at SEN. In the same two reads TG stays between 2.197 and
 2.263 V and sits at 2.242 V at LEN at both codes. In the CI run of this change the trimmed error of
 the 40 samples came to 3.99 to 14.12 mV, at most 13.51 mV at ss_cold, where the trim codes now
 spread from 4 to 12 (schematic). The trimmed pattern bench went through its four parts at tt, ff_hot
@@ -682,9 +682,47 @@ fs_hot in a trim read. In the CI run of this design, with the copies' pull-up be
 came to 3.55 to 14.34 mV, and the trimmed pattern bench went through at tt and ff_hot. The eight
 mirror copies are still enabled at SEN at their supply side.
 
-The sources' current now flows in the whole cycle, into the clamp while CLAMP is high and into YB or
-a latched sense node after SEN falls. The supply bench at tt gave 225.66 uA in the CI run of this
-change and 226.41 uA in that of this design, against 223.77 uA in the CI run before (schematic).
+Their current then flowed in the whole cycle, and after the decision it went into the latched
+sense nodes, so reads of all-ones rows drew more than the supply limit (below). The sources are now
+cut while WB is high.
+
+## Reads of all-ones rows drew more than the supply limit
+The supply bench read checkerboard rows only. With every row holding all ones, its deck at tt gave
+250.92 uA against the 250 uA limit, where checkerboard rows gave 226.41 uA and all-zeros rows
+195.76 uA (single runs of the supply deck with the rows changed, schematic). We added 0 V sources in
+each trim DAC's output cascode and rest switch and in each column's copy switch and supply pull-up,
+and saved their currents with the trim node Y, YB, TG and the sense nodes. While CLAMP is high the
+sources' current goes through the clamped sense node into M, where it takes the place of the clamp
+replica's own current. From SEN's fall at 37 ns to CLAMP's rise at 75 ns the eight columns' sources
+put 11.3 uA into sense nodes latched at ground when every column read a 1. With all zeros the
+latched-high sense nodes pushed 4.4 uA back through the cascodes into YB instead, and the sources,
+their drains pulled up, passed almost nothing. So the current spent after the decision grows with
+the ones read.
+
+A PMOS from VDDA now feeds each column's bit switches and is off while WB is high, from 37 to 75
+ns, after the latch has decided. While it is off its drain T falls only to 3.085 V, where the
+sources cut off, so WB's fall lifts T by 0.21 V and not by 3.3 V. In the all-ones deck at tt TG rose
+22 mV at that edge and was back within 1 mV 10 ns later, 35 ns before the next SEN, and at 20, 28
+and 31 ns of a read TG stood within 0.7 mV of its level with the sources always on. With the eight
+enable gates on the level-shifted WB itself the deck gave 248.79 uA, because their load slowed WB's
+fall (0.76 ns to 0.88 ns from 90% to 10%), and at 75 ns, where PRE starts the bitline discharge as
+WB releases the writeback drivers, the bitline blocks drew 107 fC a cycle more. A two-inverter
+buffer in the sense core now drives the enable gates. The supply deck then gave 248.00 uA with
+all-ones rows (`signoff sim` at tt), and runs of it with the 0 V sources in place gave 248.03,
+225.98 and 196.73 uA with all-ones, checkerboard and all-zeros rows (schematic). Of what stays
+data-dependent, the copies' pull-up passes 2.0 uA with all ones and 1.0 uA with all zeros, and the
+copies, enabled until SEN falls at 37 ns, pass 55 uA from LEN until then with all ones, against
+18 uA with all zeros.
+
+A single `signoff sim` run of the history bench at ss_cold gave 1.49 mV (cold start from VDDA),
+against 0.63 mV in the last CI run of the design with the sources always on, and the threshold
+bench at ss_cold trimmed its 8 samples to 5.77 to 13.49 mV (schematic). The history search steps by
+1 mV and takes each flip halfway between two reads, so each threshold carries up to 0.5 mV of that
+step. We ran the last read of the reference search and of the cold start from VDDA, at VOVR levels
+0.04 mV apart, on both designs and saved the held lines and the sense nodes. At LEN's half swing
+SENP - DATA differed between the two histories by -0.4 mV in this design and by -2.3 mV with the
+sources always on, and at SEN PK, YB and PC differed by 1.8, 1.3 and 0.6 mV here against 2.5, 1.9
+and 0.6 mV there, with TG within 0.1 mV in both.
 
 ## A start from VDDA moved the threshold through the copies' supply node
 In the CI run of the design whose trim sources conduct in every cycle, the history bench's cold
