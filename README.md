@@ -54,8 +54,8 @@ make test    # the Python tests, then signoff run on every configuration
 
 `make demo` took 3.3 CPU-minutes (196 s of user and system time from `/usr/bin/time -v make
 demo`, 3 min 17 s of wall time) on an 8-core machine whose load average stayed between 9.0 and 9.7
-from other simulations. `make test` is the whole sign-off. The CI run of this design took 42.0 minutes on 8 cores, with
-at least 294 CPU-minutes of ngspice (CPU time notes, section "The CI run of this design"). While
+from other simulations. `make test` is the whole sign-off. The CI run of this design took 64.3 minutes on 8 cores, with
+at least 468 CPU-minutes of ngspice (CPU time notes, section "The CI run of this design"). While
 working, one bench can be run at one corner, with its run folders under `build/`:
 
 ```
@@ -72,15 +72,15 @@ second column. A row marked pending stands in `signoff/pending` with its reason.
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
 | four patterns, bits wrong | 0 | 0 of 512, at 10.05 MHz | tt | met |
-| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt and ff_hot, at 10.05 MHz; no figure at ss_cold and sf_cold (a part stalls) and fs_hot (a trim read stalls) | five corners | pending |
+| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt, ff_hot and fs_hot, at 10.05 MHz; no figure at ss_cold and sf_cold (a part stalls) | five corners | pending |
 | V1 - Vref, worst cell | at least 120 mV | 392.1 to 410.3 mV | five corners | met |
 | Vref - V0, worst cell | at least 120 mV | 392.1 to 413.4 mV | five corners | met |
-| threshold error after trim | at most 25 mV | 3.55 to 14.34 mV | 40 samples | met |
-| threshold error before trim | printed | 1.82 to 30.07 mV | 40 samples | printed |
-| Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.32 mV | 40 samples | met |
+| threshold error after trim | at most 25 mV | 2.18 to 13.49 mV | 40 samples | met |
+| threshold error before trim | printed | 3.17 to 32.65 mV | 40 samples | printed |
+| Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | 40 samples | met |
 | data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | 40 samples | met |
 | RBL spread over forced reads (own row) | at most 5 mV | at most 1.28 mV | 40 samples | met |
-| threshold shift with the read's history (own row) | at most 2 mV | 0.39 mV (tt) and -0.40 mV (ss_cold) after a cold start at 0 V, 0.90 and -0.40 mV at VDDA, 0.39 and 0.63 mV after a read of the opposite data | tt, ss_cold | met |
+| threshold shift with the read's history (own row) | at most 2 mV | 0.34 mV (tt) and 0.57 mV (ss_cold) after a cold start at 0 V, 0.34 and -1.49 mV at VDDA, 0.34 and -0.46 mV after a read of the opposite data, on a 1 mV search step | tt, ss_cold | met |
 | read access, WL rise to Q | at most 30 ns | 25.10 to 26.16 ns | five corners | met |
 | VDDA current, continuous 10 MHz reads of all-ones rows, the data that draws the most | at most 250 uA | 248.0 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
@@ -102,14 +102,13 @@ bias lines of their own. The pattern runs go in four parts of 32 cycles, each fr
 of the pattern before, side by side. The trim sources conduct from WB's fall to its next rise, so
 SEN never kicks their shared gate line and no source feeds a latched sense node, and the copies' supply nodes are held by a weak pull-up between reads,
 so SEN steps them by the same amount from any start. The threshold bench trims every sample to within
-14.34 mV, and the history row is met at both of its corners. These problems stay open, each described
+13.49 mV, and the history row is met at both of its corners. These problems stay open, each described
 in `doc/design_notes.md`:
-- The trimmed pattern bench stops with "timestep too small" at ss_cold (1.724 us into part 0), at
-  sf_cold (39.1 ns into part 2, in its first write) and at fs_hot (in the trim read of bit 1, on the
-  0.15 ns step limit), so those corners give no figure.
+- The trimmed pattern bench stops with "timestep too small" at ss_cold (2.222 us into part 1) and at
+  sf_cold (1.625 us into part 1), so those corners give no figure.
 - The latch still fires from a common mode where its NMOS pair barely conducts (R4 in the design
   review). In a trim read on the ss process it read 1 with SENP 140 mV above DATA at LEN, and in the
-  CI run 77 of the 685 threshold reads stopped with "timestep too small" on the damped trapezoidal
+  CI run 71 of the 672 threshold-bench reads and 2 of the 88 history reads stopped with "timestep too small" on the damped trapezoidal
   rule and ran again with tighter integration. The access, margin, power-up and trim-read decks run
   on a 0.15 ns step limit, on which they got through latch firings that stalled them on 0.3 ns.
 - In the macro the level-shifted CLAMP and LEN leave the sense nodes about 2.2 ns of integration on

@@ -21,8 +21,9 @@ lines, which the corner sets.
 
 ## Results
 
-All runs below are of this design, whose trim sources conduct in every cycle and whose copies'
-supply nodes have their pull-up, made together by one `make corners CORNERS_JOBS=8` run (schematic).
+All runs below are of the design before the trim sources were cut while WB is high, whose trim
+sources conducted in every cycle and whose copies' supply nodes have their pull-up, made together by
+one `make corners CORNERS_JOBS=8` run (schematic). They were not run again on this design.
 The access, decoder and power-up figures are those of the runs before both repairs to the digits
 shown, and the block benches, whose circuits did not change, gave the same figures.
 

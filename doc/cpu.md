@@ -57,7 +57,37 @@ cycles (128).
 
 ## The CI run of this design
 
-A whole CI run of this design (`bash .ci/run` on a fresh clone of main, 8 cores, empty HOME) ended
+A whole CI run of this design (`bash .ci/run` on a fresh clone of main at the commit that cuts the
+trim sources while WB is high, 8 cores, empty HOME) ended with exit 0 and both configurations
+SIGNOFF OPEN after 3,858 s (64.3 minutes), within the 70 minutes that the plan sets. Nothing else
+ran on the machine. The minutes below are the CPU time of the ngspice processes, read from `/proc`
+every 5 s, so the last seconds of every process are missing and the total is a lower bound. On 2
+cores the run would take at least 234 minutes.
+
+| bench | runs | CPU-minutes | longest run, CPU-minutes | start and end, minutes into the run |
+|---|---|---|---|---|
+| `patterns_trim` | 5 (ss_cold and sf_cold stopped in part 1) | 219.2 | 51.2 | 0.2 to 39.1 |
+| `threshold` | 40 | 133.0 | 5.2 | 4.2 to 56.3 |
+| `patterns_tt` | 1 (four parts) | 48.5 | 48.5 | 0.2 to 35.6 |
+| `history` | 2 | 25.8 | 13.3 | 54.9 to 64.3 |
+| `powerup` | 5 | 17.2 | 3.6 | 55.1 to 60.4 |
+| `decoder` | 5 | 8.2 | 2.1 | 57.6 to 61.5 |
+| `access` | 5 | 7.3 | 1.5 | 53.1 to 55.5 |
+| `margin` | 5 | 5.7 | 1.2 | 0.2 to 7.5 |
+| `supply` | 1 | 2.8 | 2.8 | 54.7 to 57.5 |
+| in all | | 467.7 | | |
+
+The trimmed pattern runs took about twice the CPU time of the run before. In that run fs_hot had
+stopped in a trim read, and here it went through its trim reads and all four parts; the machines of
+the two runs were not compared. Up to 26
+ngspice processes shared the cores while the pattern parts ran side by side, which still breaks the
+plan's rule of one ngspice process a bench. In 71 of the 672 threshold-bench reads and 2 of the 88
+history reads the damped trapezoidal rule stopped and the read ran again with tighter integration,
+which the plan does not allow in a passing CI. No pattern part ran twice.
+
+## The CI run before the trim enable
+
+A whole CI run of the design whose trim sources conducted in every cycle (`bash .ci/run` on a fresh clone of main, 8 cores, empty HOME) ended
 with exit 0 and both configurations SIGNOFF OPEN after 2,519 s (42.0 minutes), within the 70 minutes
 that the plan sets. Nothing else ran on the machine. The minutes below are the CPU time of the
 ngspice processes, read from `/proc` every 5 s. The last seconds of every process are missing, which

@@ -560,10 +560,14 @@ With the pull-up on the copies' supply node added, a CI run stopped early showed
 the trimmed pattern bench stopping with "timestep too small" at tt (bit 0, 31.98 ns) and ff_hot (bit
 1, 31.94 ns), 0.9 ns after the LEN pin rose, on the 0.3 ns step limit. The same two decks ran
 through on 0.15 ns, the limit of the access, margin and power-up decks, so the trim reads now use it
-too. Their waveforms were not saved, so no cause is written here. In the CI run of this design the
-trim reads at tt and ff_hot ran through, but the one of bit 1 at fs_hot stopped at 32.17 ns on 0.15
-ns, and the parts stopped at ss_cold (1.724 us into part 0, 32.6 ns into a read cycle) and at
-sf_cold (39.1 ns into part 2, as before).
+too. Their waveforms were not saved, so no cause is written here. In the CI run of the design
+whose trim sources conducted in every cycle, the trim reads at tt and ff_hot ran through, but the
+one of bit 1 at fs_hot stopped at 32.17 ns on 0.15 ns, and the parts stopped at ss_cold (1.724 us
+into part 0, 32.6 ns into a read cycle) and at sf_cold (39.1 ns into part 2, as before). In the CI
+run of this design, whose trim sources are cut while WB is high, fs_hot went through its trim reads
+and its four parts with every bit right, and the runs at ss_cold and sf_cold stopped in part 1 at
+2.222 us and 1.625 us, 32.6 and 33.2 ns into a cycle, just after LEN, with ngspice naming the
+address pin a0. Their waveforms were not saved, so no cause is written here.
 
 ## A write fought the equalizers (open here)
 The trimmed pattern bench stopped at ff_hot 31.9 ns into the first cycle of its third part, which
