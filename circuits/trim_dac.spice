@@ -4,7 +4,7 @@
 * Off while WB is high (37 to 75 ns), after the latch has decided, when the sources' current would
 * only go into a latched sense node or YB. While CLAMP is high it goes into M in place of the clamp
 * replica's own current. Off, T falls only to where the sources cut off (3.085 V at tt), so WB's
-* fall lifts it by about 0.2 V and TG settles within 10 ns, 35 ns before the next SEN.
+* fall lifts it by about 0.2 V and TG settles within 10 ns at tt, 35 ns before the next SEN.
 XEN T WB VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 5 mV drop at code 8 (tt)
 
 * BIT SWITCHES, ACTIVE LOW
