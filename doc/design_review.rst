@@ -6,8 +6,8 @@ Each row below is a fault they showed with a worked case, the fix now in the des
 that covers it. Rows 9 and 10 come from a second reading of the plan, rows 11 to 13 from the runs
 of the first landing, rows S1 to S5 from a reading of the revised sense plan, rows R1 to R7 from a
 review of the second landing's netlists and waveforms, row R8 from a run of the supply bench on
-all-ones rows, and rows P1 to P5 from a reading of the third revision of the plan. A row whose cover is a pending row is not shown yet, and a row marked open has
-no repair in the design yet.
+all-ones rows, and rows P1 to P5 from a reading of the third revision of the plan. A row whose
+cover is a pending row is not shown yet, and a row marked open has no repair in the design yet.
 
 .. list-table::
    :header-rows: 1

@@ -100,16 +100,17 @@ has resolved, so the last read no longer reaches a deciding node, and every one 
 samples now finishes with no crossed decision. The clamp replicas, NB and the copies' cascodes have
 bias lines of their own. The pattern runs go in four parts of 32 cycles, each from the stated array
 of the pattern before, side by side. The trim sources conduct from WB's fall to its next rise, so
-SEN never kicks their shared gate line and no source feeds a latched sense node, and the copies' supply nodes are held by a weak pull-up between reads,
-so SEN steps them by the same amount from any start. The threshold bench trims every sample to within
+SEN never kicks their shared gate line and no source feeds a latched sense node, and the copies'
+supply nodes are held by a weak pull-up between reads, so SEN steps them by the same amount from
+any start. The threshold bench trims every sample to within
 13.49 mV, and the history row is met at both of its corners. These problems stay open, each described
 in `doc/design_notes.md`:
 - The trimmed pattern bench stops with "timestep too small" at ss_cold (2.222 us into part 1) and at
   sf_cold (1.625 us into part 1), so those corners give no figure.
 - The latch still fires from a common mode where its NMOS pair barely conducts (R4 in the design
   review). In a trim read on the ss process it read 1 with SENP 140 mV above DATA at LEN, and in the
-  CI run 71 of the 672 threshold-bench reads and 2 of the 88 history reads stopped with "timestep too small" on the damped trapezoidal
-  rule and ran again with tighter integration. The access, margin, power-up and trim-read decks run
+  CI run 71 of the 672 threshold-bench reads and 2 of the 88 history reads stopped with "timestep
+  too small" on the damped trapezoidal rule and ran again with tighter integration. The access, margin, power-up and trim-read decks run
   on a 0.15 ns step limit, on which they got through latch firings that stalled them on 0.3 ns.
 - In the macro the level-shifted CLAMP and LEN leave the sense nodes about 2.2 ns of integration on
   the ss process, against 3 ns in the slice bench, whose strobes have no level shifter.

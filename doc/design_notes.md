@@ -677,14 +677,15 @@ lost current. On the ss process every column's trim search ended at code 15, and
 at ss_cold was 33.63 and 37.84 mV in samples 1 and 2 (single `signoff sim` run).
 
 The sources were then made to conduct in every cycle. Between reads the rest switch takes their
-current to YB, and SEN only opens that switch, so A0 to A3 never move at SEN. In the same two reads TG stays between 2.197 and
-2.263 V and sits at 2.242 V at LEN at both codes. In the CI run of this change the trimmed error of
+current to YB, and SEN only opens that switch, so A0 to A3 never move at SEN. In the same two
+reads TG stays between 2.197 and 2.263 V and sits at 2.242 V at LEN at both codes. In the CI run of this change the trimmed error of
 the 40 samples came to 3.99 to 14.12 mV, at most 13.51 mV at ss_cold, where the trim codes now
 spread from 4 to 12 (schematic). The trimmed pattern bench went through its four parts at tt, ff_hot
 and fs_hot with every bit right, where the CI run before had stopped at ff_hot in part 0 and at
-fs_hot in a trim read. In the CI run of this design, with the copies' pull-up below, the 40 samples
-came to 3.55 to 14.34 mV, and the trimmed pattern bench went through at tt and ff_hot. The eight
-mirror copies are still enabled at SEN at their supply side.
+fs_hot in a trim read. In the CI run of the design with the copies' pull-up below, before the
+sources were cut while WB is high, the 40 samples came to 3.55 to 14.34 mV, and the trimmed pattern
+bench went through at tt and ff_hot. The eight mirror copies are still enabled at SEN at their
+supply side.
 
 Their current then flowed in the whole cycle, and after the decision it went into the latched
 sense nodes, so reads of all-ones rows drew more than the supply limit (below). The sources are now
@@ -743,7 +744,7 @@ PC 11 mV higher.
 A weak PMOS from VDDA (0.3 um x 30 um, gate on VSS) now holds E from any start. E then rests at
 2.778 V in both histories, and PG and PC agree within 0.3 mV at LEN. Single `signoff sim` runs of
 the history bench gave 0.90 mV at tt and 0.63 mV at ss_cold (schematic), where the CI run before
-gave 1.65 and 3.53 mV, and the CI run of this design gave the same 0.90 and 0.63 mV. The pull-up
+gave 1.65 and 3.53 mV, and the CI run of that design gave the same 0.90 and 0.63 mV. The pull-up
 carries 0.30 uA a column at tt (0.23 uA at ss_cold), into the clamped sense node between reads and
 into a latched one after SEN falls.
 
