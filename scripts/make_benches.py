@@ -89,21 +89,24 @@ ONES_ROWS = [cycle.row_word(byte) for byte in cycle.PATTERNS["ones"]]
 
 
 def supply():
-    # Every row holds all ones, the stored data that draws the most VDDA current in continuous reads
-    # (design notes); checkerboard rows draw about 22 uA less.
-    accesses = [Access("read", row, cycle.PATTERNS["ones"][row]) for row in range(6)]
+    # Every row holds all ones, the stored data that draws the most VDDA current in continuous reads,
+    # and rows 0 and 15 are read in turn, so all four address bits flip before every read, the
+    # address order that draws the most (design notes). The first read follows none, so the figure
+    # averages the four after it, two in each direction.
+    rows = [0, 15, 0, 15, 0]
+    accesses = [Access("read", row, cycle.PATTERNS["ones"][row]) for row in rows]
     waves = cycle.stimulus(accesses)
     body = deck.sample_checks(accesses) + [
-        f"meas tran idd avg i(vvdda) from={cycle.PERIOD_NS:g}n to={6 * cycle.PERIOD_NS:g}n",
+        f"meas tran idd avg i(vvdda) from={cycle.PERIOD_NS:g}n to={len(rows) * cycle.PERIOD_NS:g}n",
         "let idd_avg_ua = -idd * 1e6",
         'echo "idd_avg_ua = $&idd_avg_ua"',
         'echo "errors = $&errors"',
     ]
     save = ["v(vddl)", "i(vvdda)"] + [f"v(q{column})" for column in range(8)]
-    # With the hold delay the damped trapezoidal rule stalled this deck at tt as the fourth read's
-    # latches fired, and second-order Gear ran it through.
-    lines = deck.header("NYACS average VDDA current in continuous 10 MHz reads of all-ones rows")
-    lines += deck.macro(waves, ONES_ROWS) + deck.tran(6 * cycle.PERIOD_NS, method=deck.GEAR)
+    # Integrated as the access deck is: second-order Gear gave about 2 uA less on the same deck, so it
+    # is not used for this figure.
+    lines = deck.header("NYACS average VDDA current in continuous 10 MHz reads of all-ones rows, all address bits flipping")
+    lines += deck.macro(waves, ONES_ROWS) + deck.tran(len(rows) * cycle.PERIOD_NS, most_step_ns=deck.FINE_STEP_NS)
     return lines + control(body, save)
 
 
