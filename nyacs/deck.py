@@ -100,15 +100,19 @@ SHIFTER = re.compile(r"^X(ls|ts)_(\w+) (\w+) (.+) ok VDDL VDDA VSS (level|trim)_
 
 
 def shifter_nodes():
-    """Each pin's level shifter in the macro: the pin, and the net and inner node of its latch that rest
-    high while the pin is low."""
+    """Each pin's level shifter in the macro: the pin, the nodes that rest high while the pin is low (the
+    OUTB net, and the latch node LAT of a pin shifter, whose OUTB is a gate output) and the inner node
+    SET, which rests low."""
     nodes = []
     for line in MACRO_NETLIST.read_text().splitlines():
         match = SHIFTER.match(line)
         if match:
             kind, instance, pin, outputs = match[1].lower(), match[2].lower(), match[3], match[4].split()
-            low_side = outputs[-1]  # OUTB, the last output of either shifter
-            nodes.append((pin.upper(), f"xnyacs.{low_side.lower()}", f"xnyacs.x{kind}_{instance}.set"))
+            inside = f"xnyacs.x{kind}_{instance}"
+            high = [f"xnyacs.{outputs[-1].lower()}"]  # OUTB, the last output of either shifter
+            if kind == "ls":
+                high.append(f"{inside}.lat")
+            nodes.append((pin.upper(), high, f"{inside}.set"))
     return nodes
 
 
@@ -119,11 +123,16 @@ def shifter_nodeset(waves):
     pins = cycle.ADDRESS + cycle.STROBES + cycle.DATA + cycle.TRIM
     if sorted(pin for pin, _, _ in nodes) != sorted(pins):
         raise ValueError("the macro's level shifters do not match its 1.2 V pins")
-    guesses = []
-    for pin, outb, inner in nodes:
+    lines = []
+    for pin, high_side, inner in nodes:
         high = waves.points.get(pin, [(0.0, 0)])[0][1]
-        guesses += [f"v({outb})={{{'0' if high else 'vdd'}}}", f"v({inner})={{{'vdd' if high else '0'}}}"]
-    return [".nodeset " + " ".join(guesses[index:index + 6]) for index in range(0, len(guesses), 6)]
+        guesses = [f"v({node})={{{'0' if high else 'vdd'}}}" for node in high_side]
+        guesses.append(f"v({inner})={{{'vdd' if high else '0'}}}")
+        if lines and lines[-1].count("v(") + len(guesses) <= 6:  # a shifter's guesses share a line
+            lines[-1] += " " + " ".join(guesses)
+        else:
+            lines.append(".nodeset " + " ".join(guesses))
+    return lines
 
 
 def hold_start(inside):
@@ -137,7 +146,6 @@ def hold_start(inside):
 
 
 TRAPEZOIDAL = "method=trap xmu=0.45"
-GEAR = "method=gear maxord=2"
 
 
 def tran(stop_ns, step_ns=2, method=TRAPEZOIDAL, most_step_ns=MOST_STEP_NS):

@@ -149,11 +149,12 @@ def test_stall_and_operating_point_failure_are_told_apart():
 def test_every_pin_shifter_gets_a_start_state_from_its_pin():
     waves = cycle.stimulus([cycle.Access("read", 2, 0)], [9] + [8] * 7)
     guesses = " ".join(deck.shifter_nodeset(waves))
-    assert guesses.count("v(") == 2 * 55
+    # three nodes for each of the 23 pin shifters, two for each of the 32 trim shifters
+    assert guesses.count("v(") == 3 * 23 + 2 * 32
     # PRE starts high, and row 2 sets A1 but not A0. T0_0 is the low bit of code 9, so it starts high.
-    assert "v(xnyacs.pre_hv_rawb)={0} v(xnyacs.xls_pre.set)={vdd}" in guesses
-    assert "v(xnyacs.a0_hvb)={vdd} v(xnyacs.xls_a0.set)={0}" in guesses
-    assert "v(xnyacs.a1_hvb)={0} v(xnyacs.xls_a1.set)={vdd}" in guesses
+    assert "v(xnyacs.pre_hv_rawb)={0} v(xnyacs.xls_pre.lat)={0} v(xnyacs.xls_pre.set)={vdd}" in guesses
+    assert "v(xnyacs.a0_hvb)={vdd} v(xnyacs.xls_a0.lat)={vdd} v(xnyacs.xls_a0.set)={0}" in guesses
+    assert "v(xnyacs.a1_hvb)={0} v(xnyacs.xls_a1.lat)={0} v(xnyacs.xls_a1.set)={vdd}" in guesses
     assert "v(xnyacs.tb0_0)={0} v(xnyacs.xts_t0_0.set)={vdd}" in guesses
     assert "v(xnyacs.tb0_1)={vdd} v(xnyacs.xts_t0_1.set)={0}" in guesses
 
