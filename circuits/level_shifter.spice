@@ -3,7 +3,7 @@
 * INPUTS
 XMin LAT IN TAIL VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1.08 V of gate drive at ss_cold must overcome XMpa
 XMen TAIL OK VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ full gate drive, costs XMin little
-XMinb SET INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMin, so SET falls as fast as the pin does
+XMinb SET INB VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMin, so SET falls as soon as the pin falls
 
 * INPUT COMPLEMENT
 * A common-gate complement input with its source on IN saves this inverter, but it puts latch
@@ -19,11 +19,10 @@ XMpb SET LAT VDDA VDDA sg13_hv_pmos w=0.4u l=0.5u ng=1 as=0.136p ad=0.136p ps=1.
 
 * OUTPUTS
 * Both outputs follow SET, which falls through XMinb as soon as the pin falls and rises only once
-* the latch has flipped. A shifted line therefore turns off before one that turns on at the same
-* pin time, so WB's writeback drivers are off before PRE's discharge devices turn on. OUTB is a
-* NAND with OK, and never a latch node: it drives the address complement lines and the decoder
-* gates without slowing the latch.
-XMsp OUTB SET VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 50 fF of complement line in a few ns, static by WLE
+* the latch has flipped, so a line that turns off passes half swing before one that turns on at
+* the same pin time (the shifted WB 0.16 ns before the shifted PRE at tt). OUTB is a NAND with OK,
+* not a latch node, so the address complement lines and the decoder gates do not slow the latch.
+XMsp OUTB SET VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 50 fF of complement line in about 0.7 ns at tt, long before WLE
 XMsk OUTB OK VDDA VDDA sg13_hv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ holds OUTB high while OK is low, static
 XMsn OUTB SET SMID VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ two in series, matches XMsp
 XMsm SMID OK VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMsn

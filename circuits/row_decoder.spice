@@ -7,7 +7,7 @@
 * UPPER ADDRESS PREDECODE
 * Q is a NOR of the address complements. Its slow series PMOS is harmless because the address
 * settles 8 ns before WLE.
-XMq0pa QS0 A3 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 8 small NAND2 inputs well within the 8 ns
+XMq0pa QS0 A3 VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 8 small NAND2 inputs; Q settles 6 ns before WLE at ss_cold
 XMq0pb Q0 A2 QS0 VDDA sg13_hv_pmos w=1u l=0.4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMq0pa
 XMq0na Q0 A3 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds Q low
 XMq0nb Q0 A2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holds Q low

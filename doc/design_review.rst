@@ -5,8 +5,8 @@ The plan was reviewed before design began by reviewers who had only the specific
 Each row below is a fault they showed with a worked case, the fix now in the design, and the run
 that covers it. Rows 9 and 10 come from a second reading of the plan, rows 11 to 13 from the runs
 of the first landing, rows S1 to S5 from a reading of the revised sense plan, rows R1 to R7 from a
-review of the second landing's netlists and waveforms, row R8 from a run of the supply bench on
-all-ones rows, and rows P1 to P5 from a reading of the third revision of the plan. A row whose
+review of the second landing's netlists and waveforms, rows R8 and R9 from runs of the supply bench
+on all-ones rows, and rows P1 to P5 from a reading of the third revision of the plan. A row whose
 cover is a pending row is not shown yet, and a row marked open has no repair in the design yet.
 
 .. list-table::
@@ -219,6 +219,12 @@ cover is a pending row is not shown yet, and a row marked open has no repair in 
      - minor
      - A WB-gated, buffered enable cuts the sources from 37 to 75 ns.
      - ``supply`` (read_current, all-ones rows)
+   * - R9
+     - Shifters drove address complements from latch nodes, and shifted WB fell after PRE rose: rows
+       0 and 15 in turn drew 260.06 uA.
+     - minor
+     - Shifter outputs follow SET; smaller decoder input devices.
+     - ``supply`` (read_current, rows 0 and 15)
    * - P1
      - The threshold test forces all eight data lines, so no row measures a column's shift with its
        neighbours at V1 or V0.

@@ -72,19 +72,19 @@ second column. A row marked pending stands in `signoff/pending` with its reason.
 | figure | limit | value | corners | status |
 |---|---|---|---|---|
 | four patterns, bits wrong | 0 | 0 of 512, at 10.05 MHz | tt | met |
-| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at tt, ff_hot and fs_hot, at 10.05 MHz; no figure at ss_cold and sf_cold (a part stalls) | five corners | pending |
-| V1 - Vref, worst cell | at least 120 mV | 392.1 to 410.3 mV | five corners | met |
-| Vref - V0, worst cell | at least 120 mV | 392.1 to 413.4 mV | five corners | met |
+| four patterns with trimmed codes, bits wrong | 0 | 0 of 512 at every corner, at 10.05 MHz | five corners | met |
+| V1 - Vref, worst cell | at least 120 mV | 392.1 to 410.1 mV | five corners | met |
+| Vref - V0, worst cell | at least 120 mV | 392.1 to 413.6 mV | five corners | met |
 | threshold error after trim | at most 25 mV | 2.18 to 13.49 mV | 40 samples | met |
 | threshold error before trim | printed | 3.17 to 32.65 mV | 40 samples | printed |
 | Vref against the midpoint (own row) | within 5 mV | -1.37 to 2.38 mV | 40 samples | met |
 | data bitline against VOVR at release (own row) | at most 5 mV | at most 0.01 mV | 40 samples | met |
-| RBL spread over forced reads (own row) | at most 5 mV | at most 1.28 mV | 40 samples | met |
+| RBL spread over forced reads (own row) | at most 5 mV | at most 1.29 mV | 40 samples | met |
 | threshold shift with the read's history (own row) | at most 2 mV | 0.34 mV (tt) and 0.57 mV (ss_cold) after a cold start at 0 V, 0.34 and -1.49 mV at VDDA, 0.34 and -0.46 mV after a read of the opposite data, on a 1 mV search step | tt, ss_cold | met |
-| read access, WL rise to Q | at most 30 ns | 25.10 to 26.16 ns | five corners | met |
-| VDDA current, continuous 10 MHz reads of all-ones rows, the data that draws the most | at most 250 uA | 248.0 uA | tt | met |
+| read access, WL rise to Q | at most 30 ns | 24.98 to 26.03 ns | five corners | met |
+| VDDA current, continuous 10 MHz reads of all-ones rows, the data that draws the most, rows 0 and 15 in turn, so all four address bits flip before every read | at most 250 uA | 248.07 uA | tt | met |
 | decoder lines at the wrong level (own row) | 0 | 0 | five corners | met |
-| WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.152 to 0.220 V | five corners | met |
+| WL and PL while VDDL is absent (own row) | at most 0.3 V | 0.154 to 0.221 V | five corners | met |
 | bits wrong after power-up and VDDL loss (own row) | 0 | 0 of 24 | five corners | met |
 | ferroelectric loop, Pr (own row) | 9.5 to 10.5 uC/cm2 | 10.00 uC/cm2 | tt | met |
 | ferroelectric loop, Vc (own row) | 0.76 to 0.84 V | 0.797 V | tt | met |
@@ -102,18 +102,18 @@ bias lines of their own. The pattern runs go in four parts of 32 cycles, each fr
 of the pattern before, side by side. The trim sources conduct from WB's fall to its next rise, so
 SEN never kicks their shared gate line and no source feeds a latched sense node, and the copies'
 supply nodes are held by a weak pull-up between reads, so SEN steps them by the same amount from
-any start. The threshold bench trims every sample to within
-13.49 mV, and the history row is met at both of its corners. These problems stay open, each described
-in `doc/design_notes.md`:
-- The trimmed pattern bench stops with "timestep too small" at ss_cold (2.222 us into part 1) and at
-  sf_cold (1.625 us into part 1), so those corners give no figure.
+any start. Both outputs of each level shifter follow the inner node that falls with its pin, so a
+shifted strobe that turns off passes half swing before one that turns on at the same pin time, and
+no latch node drives a line. The threshold bench trims every sample to within 13.49 mV, the history
+row is met at both of its corners, and the trimmed pattern runs read every bit right at all five
+corners. These problems stay open, each described in `doc/design_notes.md`:
 - The latch still fires from a common mode where its NMOS pair barely conducts (R4 in the design
   review). In a trim read on the ss process it read 1 with SENP 140 mV above DATA at LEN, and in the
   CI run 71 of the 672 threshold-bench reads and 2 of the 88 history reads stopped with "timestep
   too small" on the damped trapezoidal rule and ran again with tighter integration. The access, margin, power-up and trim-read decks run
   on a 0.15 ns step limit, on which they got through latch firings that stalled them on 0.3 ns.
-- In the macro the level-shifted CLAMP and LEN leave the sense nodes about 2.2 ns of integration on
-  the ss process, against 3 ns in the slice bench, whose strobes have no level shifter.
+- In the macro the level-shifted CLAMP and LEN cross half swing 2.84 ns apart at ss_cold (power-up
+  deck), against the 3 ns of the slice bench, whose strobes have no level shifter.
 
 A variant with the steered sense path of the plan, the overwrite select with its coupling bench and
 a one-process threshold bench was built and run but did not land. A whole CI run of it trimmed every
@@ -190,10 +190,11 @@ sense path's bias lines settle before the first SEN.
 While VDDL is below the falling trip of `vddl_ok` (0.63 to 0.78 V), every level shifter is held
 inactive. After VDDL returns, OK is at 90% of VDDA within 26 ns of the start of a 20 ns VDDL ramp
 at every corner, and an access may start 16 ns after VDDL is back at its level, as the power-up
-bench does. Below about 0.92 V (0.75 V at the fast corners) a level shifter no longer follows its
-pin, so between that level and the falling trip it holds the state of its last idle cycle. A VDDL
-loss must therefore come in an idle cycle, as the rule above requires. These figures are from the
-`vddl_ok` and level shifter block benches at the five corners (single runs, schematic).
+bench does. Below 0.82 V at tt, 0.90 V at ss_cold and sf_cold and 0.69 to 0.72 V at the fast
+corners a level shifter no longer follows its pin, so between that level and the falling trip it
+holds the state of its last idle cycle. A VDDL loss must therefore come in an idle cycle, as the
+rule above requires. These figures are from the `vddl_ok` and level shifter block benches at the
+five corners (single runs, schematic).
 
 ## Running it
 

@@ -3,7 +3,7 @@
 The five locked corners pair slow transistors with slow passives and fast with fast. We also ran
 each block's shortest bench once at three crossings that those corners leave out. The runs are
 outside CI, made by `make corners` (`scripts/crossed_corners.py`), one `signoff sim` run a bench and
-corner on the schematic of this design, with the kit's device models at the corner given. Each run
+corner on the schematic, with the kit's device models at the corner given. Each run
 takes one core and a folder of its own under `build/corners/runs/`. `CORNERS_JOBS` sets how many
 go side by side, one unless it is set.
 
@@ -21,9 +21,11 @@ lines, which the corner sets.
 
 ## Results
 
-All runs below are of the design before the trim sources were cut while WB is high, whose trim
-sources conducted in every cycle and whose copies' supply nodes have their pull-up, made together by
-one `make corners CORNERS_JOBS=8` run (schematic). They were not run again on this design.
+All runs below are of an earlier design, before the level shifters' outputs followed SET and the
+decoder's input devices were made smaller, and before the trim sources were cut while WB is high,
+whose trim sources conducted in every cycle and whose copies' supply nodes have their pull-up, made
+together by one `make corners CORNERS_JOBS=8` run (schematic). They were not run again on this
+design, so the level shifter, access, decoder and power-up figures below are not of its circuits.
 The access, decoder and power-up figures are those of the runs before both repairs to the digits
 shown, and the block benches, whose circuits did not change, gave the same figures.
 
@@ -57,10 +59,11 @@ Every measure of every block bench found its event (measure_failures 0).
   while the slow NMOS keeps its threshold. The access bench at the same corner still read every bit
   right, so no row fails there, but the converters run closer to weak inversion than budgeted. The
   case stands on the pending list until a bench row covers it.
-- With OK held high, a level shifter stops following its pin below 0.725 to 0.925 V of VDDL, above
-  the falling trip of `vddl_ok` (0.612 to 0.766 V). While VDDL falls between the two, a shifter
-  holds the state of its last cycle instead of being forced inactive. The same holds at the locked
-  corners (0.75 to 0.92 V against 0.63 to 0.78 V, block benches at the five corners). The power-up
+- With OK held high, the earlier level shifter stopped following its pin below 0.725 to 0.925 V of
+  VDDL, above the falling trip of `vddl_ok` (0.612 to 0.766 V). While VDDL falls between the two, a
+  shifter holds the state of its last cycle instead of being forced inactive. The same holds at the
+  locked corners for the level shifter of this design, which follows down to 0.694 to 0.898 V
+  against trips of 0.63 to 0.78 V (block benches at the five corners, schematic). The power-up
   bench loses VDDL in an idle cycle and reads every bit right after it at all eight corners. A trip
   above the follow level would put the rising trip within about 30 mV of the 1.08 V minimum at
   ss_cold, so the case stays on the pending list. An earlier run of these corners compared the
@@ -72,12 +75,12 @@ Every measure of every block bench found its event (measure_failures 0).
   hysteresis in place of two, the falling trip sat above the follow level at the six corners run
   (0.945 V at tt, 0.977 V at ss_cold, 1.041 V at sf_cold, 0.898 V at ff_hot, 0.829 V at fs_hot and
   0.816 V at ff_hot_low_supply), but the rising trip reached 1.136 V at sf_cold, above the 1.08 V
-  minimum, so OK would never rise there. Weaker and stronger sense devices (0.6 um x 4 um, 1 um x
-  3 um, 0.6 um x 2 um) moved both trips together. The detector trips about 60 mV higher at sf_cold
-  than at ss_cold, while the shifters follow to 0.925 V at both, because its load current follows
-  VDDA. An operating point of the detector with VDDL at 0 V gave 1.02 uA at ss and 3.0 V, 1.08 uA at
-  sf and 3.0 V, and 1.65 uA at sf and 3.6 V, all at -20 C. A trip that fits between the follow
-  level and 1.08 V at every corner needs a load current that does not follow VDDA, which is a
+  minimum, so OK would never rise there. Weaker and stronger sense devices (0.6 um x 4 um, 1 um x 3
+  um, 0.6 um x 2 um) moved both trips together. The detector trips about 60 mV higher at sf_cold
+  than at ss_cold, while the earlier shifters followed to 0.925 V at both, because its load current
+  follows VDDA. An operating point of the detector with VDDL at 0 V gave 1.02 uA at ss and 3.0 V,
+  1.08 uA at sf and 3.0 V, and 1.65 uA at sf and 3.6 V, all at -20 C. A trip that fits between the
+  follow level and 1.08 V at every corner needs a load current that does not follow VDDA, which is a
   reference with its own start-up, so none of these sizes is kept.
 
 Nothing else missed. The trim shifter's 14 ns rise at slow transistors and fast passives is

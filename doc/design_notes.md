@@ -427,7 +427,7 @@ and as a stronger shunt also helps, a weakly held node may take part too. The sh
 because 100 times the leakage on every node would move the benches' figures.
 
 The macro decks now state the start of every level shifter's latch (`.nodeset` on its OUTB net and
-inner node, from its pin's level at time zero), and a deck whose operating point still fails on KLU
+the nodes of its latch, from its pin's level at time zero), and a deck whose operating point still fails on KLU
 runs once more on Sparse, which its log and the bench's error output name. With the start states
 the access bench at tt gave the same t_access_ns (23.2624 ns, single signoff sim runs before and
 after). In a single run of the trimmed pattern bench at sf_cold, the first of its four parts still
@@ -564,10 +564,16 @@ too. Their waveforms were not saved, so no cause is written here. In the CI run 
 whose trim sources conducted in every cycle, the trim reads at tt and ff_hot ran through, but the
 one of bit 1 at fs_hot stopped at 32.17 ns on 0.15 ns, and the parts stopped at ss_cold (1.724 us
 into part 0, 32.6 ns into a read cycle) and at sf_cold (39.1 ns into part 2, as before). In the CI
-run of this design, whose trim sources are cut while WB is high, fs_hot went through its trim reads
-and its four parts with every bit right, and the runs at ss_cold and sf_cold stopped in part 1 at
-2.222 us and 1.625 us, 32.6 and 33.2 ns into a cycle, just after LEN, with ngspice naming the
-address pin a0. Their waveforms were not saved, so no cause is written here.
+run of the design whose trim sources are cut while WB is high, before its level shifters' outputs
+followed SET, fs_hot went through its trim reads and its four parts with every bit right, and the
+runs at ss_cold and sf_cold stopped in part 1 at 2.222 us and 1.625 us, 32.6 and 33.2 ns into a
+cycle, just after LEN, with ngspice naming the address pin a0. Their waveforms were not saved, so
+no cause is written here. In the CI run of this design, whose level shifters' outputs follow SET,
+all five trimmed pattern runs went through their trim reads and their four parts with every bit
+right, and no part ran again. The stalls have not gone from the design: with a weaker shifter
+latch the power-up deck stopped at ss_cold as a latch fired from about 50 mV (below, "Reads with
+every address bit flipping drew more than the supply limit"), and 71 of the 672 threshold-bench
+reads and 2 of the 88 history reads still ran again.
 
 ## A write fought the equalizers (open here)
 The trimmed pattern bench stopped at ff_hot 31.9 ns into the first cycle of its third part, which
@@ -729,6 +735,67 @@ SENP - DATA differed between the two histories by -0.4 mV in this design and by 
 sources always on, and at SEN PK, YB and PC differed by 1.8, 1.3 and 0.6 mV here against 2.5, 1.9
 and 0.6 mV there, with TG within 0.1 mV in both.
 
+## Reads with every address bit flipping drew more than the supply limit
+The supply bench read rows 1 to 5 after row 0, which flip 1.6 address bits a read on average. It
+now reads all-ones rows 0 and 15 in turn, so all four address bits flip before every read, and
+is integrated as the access deck is. On the same deck and design second-order Gear gave 257.75 uA
+on a 0.3 ns step limit and 258.14 uA on 0.15 ns, and the damped trapezoidal rule 260.06 uA, so the
+difference comes from the method. On the design before this repair the row missed: 260.06 uA at tt
+(`signoff sim`, schematic), with every bit read right.
+
+With 0 V sources between VDDA and the four address shifters, the other shifters with the two
+pre-gates, the decoder and the column block (Gear, tt, schematic), a read of the same row again
+drew 241.9 uA and the reads of rows 0 and 15 in turn 257.8 uA. Of that, the address shifters drew
+12.9 uA, where they draw nothing on the same row, and the decoder 17.5 uA against 13.8 uA. We saved
+the A0 shifter's nodes and device currents. Its complement output was its latch node, which
+carried the complement line (30 fF of wire and the decoder gates). On a rising pin XMpa fought XMin
+for about 2 ns while that node fell (136 fC), and the output stage took 250 fC; on a falling pin
+XMpa lifted the line over about 4 ns (237 fC), and the output stage conducted 70 fC straight
+through. That is about 350 fC a flipped bit, where the line that rises holds about 200 fC.
+
+In the same runs the column block drew 1.25 pC between 76 and 78 ns of each read. The WB and PRE
+pins switch together at 75 ns, but the shifter followed a falling pin only as fast as XMpa lifted
+its latch node: the shifted WB fell from 75.9 to 77.1 ns while the shifted PRE rose from 75.7 to
+76.4 ns. BL0 stayed at 3.3 V until about 76.0 ns and the column current peaked at about 2 mA, as the
+writeback drivers held the all-ones bitlines against the discharge devices.
+
+Charging one address line takes 150 to 200 fC, so four flips and one Q line cost about 10 uA
+even without loss, and with the rest of the read unchanged the address path alone could not bring
+these reads under 250 uA. Scratch runs of the supply deck at tt (schematic): a complement inverter
+after OUT gave 254.7 uA (Gear), with a symmetric latch 254.1 uA (Gear), and with the smaller decoder
+devices below as well 249.3 uA (Gear); with a 0.3/0.5 um latch in place of 0.4/0.5 um that gave
+248.9 uA on Gear and 250.3 uA on the trapezoidal rule. A weaker latch (0.3/1 um PMOS) slowed the
+shifted WB further and gave 265.6 uA (Gear).
+
+Both outputs of the level shifter now follow SET: OUTB is a NAND of SET and OK, and OUT its
+inverse. SET falls through XMinb as soon as the pin falls and rises only once the latch has
+flipped, so a shifted line that turns off passes half swing before one that turns on at the same
+pin time, and no latch node drives a line. At tt the shifted WB now crosses half swing 0.16 ns
+before the shifted PRE, where it crossed 0.22 ns after it; both stand above 0.7 V for 0.37 ns,
+against 0.76 ns, and the column block draws 1.55 pC from 74.5 to 78 ns of a read, against 1.74 pC
+(saved waveforms, supply deck). The latch is symmetric, XMinb as XMin (4 um) and XMpb as XMpa (0.4/0.5
+um). On the level shifter block bench (20 fF on each output, five corners, schematic) OUT now falls
+0.55 to 1.05 ns and rises 0.74 to 1.13 ns after its pin, against 1.09 to 1.54 and 0.58 to 2.66 ns
+before, and the lowest VDDL that it follows is 0.694 to 0.898 V, against 0.750 to 0.925 V. In the
+decoder the PMOS on address and Q inputs, which only hold a node that the strobe's PMOS has
+lifted, are 0.3 um wide, the NMOS on them half of the strobe's NMOS in the same stack, and the Q
+NOR half its size. The supply deck gives 248.07 uA (`signoff sim` at tt). Split as above
+(trapezoidal), the reads of rows 0 and 15 draw 8.6 uA in the address shifters, 15.4 uA in the
+decoder, 36.3 uA in the other shifters and gates and 187.8 uA in the column block, and a read of
+the same row 239.0 uA. The same deck with checkerboard rows gave 227.24 uA and with all-zeros rows
+198.98 uA (single runs, schematic), so all ones is still the data that draws the most.
+
+With a 0.3/0.5 um latch the supply deck gave 247.01 uA, but the power-up deck at ss_cold stopped
+with "timestep too small" at 928.2 ns. We saved the sense nodes: column 0's latch fired with SENP0
+and DATA0 at 0.047 and 0.062 V. Both fall to about 50 mV within 2 ns of CLAMP's release, and the
+same read five cycles earlier got through from the same levels. This is the stall of the open
+fault L1 (above, "Stalls as the latches fire (open)"). With the 0.4/0.5 um latch the power-up deck
+ran at all five corners, and a 0.6/0.4 um latch gave 252.1 uA. In the power-up deck at ss_cold the
+shifted CLAMP and LEN now cross half swing 2.84 ns apart.
+
+This is the second recorded attempt on the read_current row; the first cut the trim sources while
+WB is high.
+
 ## A start from VDDA moved the threshold through the copies' supply node
 In the CI run of the design whose trim sources conduct in every cycle, the history bench's cold
 start with PG, PC and TG at VDDA moved the threshold at ss_cold by -3.53 mV, against the 2 mV of its
@@ -776,7 +843,7 @@ open.
 These failures were met while the blocks were designed on their own benches.
 
 - Level shifter OUT fell in 3.3 ns at ss_cold because OUT was the latch node and the input had to
-  overpower a strong output PMOS. A light internal latch now drives a separate output inverter.
+  overpower a strong output PMOS. A light internal latch now drives separate output gates.
 - `vddl_ok` raised OK to 1.7 V during a 1 us VDDA ramp, because its internal node lagged behind its
   weak load and OK coupled it down through the hysteresis PMOS. A weak pull-up on OK holds it at
   0.14 V or below. Its falling trip at ff and fs was 0.57 V, so the load was made stronger and the
