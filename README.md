@@ -54,8 +54,8 @@ make test    # the Python tests, then signoff run on every configuration
 
 `make demo` took 3.3 CPU-minutes (196 s of user and system time from `/usr/bin/time -v make
 demo`, 3 min 17 s of wall time) on an 8-core machine whose load average stayed between 9.0 and 9.7
-from other simulations. `make test` is the whole sign-off. The CI run of this design took 64.3 minutes on 8 cores, with
-at least 468 CPU-minutes of ngspice (CPU time notes, section "The CI run of this design"). While
+from other simulations. `make test` is the whole sign-off. The CI run of this design took 65.3 minutes on 8 cores, with
+at least 497 CPU-minutes of ngspice (CPU time notes, section "The CI run of this design"). While
 working, one bench can be run at one corner, with its run folders under `build/`:
 
 ```

@@ -46,6 +46,7 @@ stayed within their resolution.
 | pin sources as behavioural sources on pwl(time), which set no breakpoints | first three cycles of a pattern part, tt, run beside the base | 1,506 accepted timepoints, 6,174 iterations, 132.7 s of transient | 1,221 timepoints, 5,632 iterations, 128.1 s | 3% of the time, so not kept |
 | 0.5 ns step limit in place of 0.3 ns | the same three cycles | 1,506 timepoints, 6,174 iterations | 1,202 timepoints, 5,461 iterations | about 12% fewer iterations; not allowed while the step check differs on 0.5 ns at sf_cold |
 | 0.15 ns step limit in place of 0.3 ns | trim reads of bit 0 at tt and bit 1 at ff_hot, the design with the copies' pull-up | stall at 31.98 and 31.94 ns | both ran through | kept for every trim read; the CPU cost was not compared |
+| supply deck: rows 0 and 15 in turn, five cycles on the damped trapezoidal rule with a 0.15 ns step limit, in place of rows 0 to 5, six cycles on Gear with 0.3 ns | supply, tt, this design, two runs of each in turn, whole process | median 155.6 CPU-s | median 131.9 CPU-s (ratio 0.85) | 248.07 uA against 240.68 uA; kept, because the old deck saw neither the address order that draws the most nor the 2 uA that Gear leaves out |
 
 The KLU-only lever was not applied to the sense slice, where it took more operating-point
 iterations and other timepoints.
@@ -57,8 +58,39 @@ cycles (128).
 
 ## The CI run of this design
 
-A whole CI run of this design (`bash .ci/run` on a fresh clone of main at the commit that cuts the
-trim sources while WB is high, 8 cores, empty HOME) ended with exit 0 and both configurations
+A whole CI run of this design (`bash .ci/run` on a fresh clone of main at the commit that removes
+the trimmed patterns' pending rows, 8 cores, empty HOME) ended with exit 0 and both configurations
+SIGNOFF OPEN after 3,916 s (65.3 minutes), within the 70 minutes that the plan sets. Nothing else
+ran on the machine. The minutes below are the CPU time of the ngspice processes, read from `/proc`
+every 2 s, so the last seconds of every process are missing and the total is a lower bound. A run
+here is one ngspice process: a trim read, a pattern part, a threshold or history read. On 2 cores
+the run would take at least 249 minutes.
+
+| bench | runs | CPU-minutes | longest run, CPU-minutes | start and end, minutes into the run |
+|---|---|---|---|---|
+| `patterns_trim` | 40 (five corners, four trim reads and four parts each) | 271.8 | 14.0 | 0.1 to 45.3 |
+| `threshold` | 743 | 114.0 | 0.4 | 4.4 to 58.9 |
+| `patterns_tt` | 4 (four parts) | 51.7 | 13.1 | 0.1 to 40.3 |
+| `history` | 90 | 21.9 | 0.5 | 57.4 to 65.2 |
+| `powerup` | 5 | 16.1 | 3.3 | 58.0 to 62.6 |
+| `decoder` | 5 | 7.3 | 1.8 | 59.7 to 63.9 |
+| `access` | 5 | 6.9 | 1.5 | 55.8 to 58.1 |
+| `margin` | 5 | 5.2 | 1.1 | 0.1 to 7.4 |
+| `supply` | 1 | 2.4 | 2.4 | 57.3 to 59.6 |
+| in all | | 497.3 | | |
+
+The trimmed pattern runs took more CPU time than in the run before, because ss_cold and sf_cold now
+run all four parts where they stopped in part 1. Up to 26 ngspice processes shared the cores while
+the pattern parts ran side by side, which still breaks the plan's rule of one ngspice process a
+bench. In 71 of the 672 threshold-bench reads and 2 of the 88 history reads the damped trapezoidal
+rule stopped and the read ran again with tighter integration, which the plan does not allow in a
+passing CI. No pattern part ran twice. The CI run of the commit before, whose pending list still
+held the trimmed patterns' rows, gave the same figures and took 3,901 s.
+
+## The CI run before the level shifter repair
+
+A whole CI run of the design before the level shifters' outputs followed SET (`bash .ci/run` on a
+fresh clone of main at the commit that cuts the trim sources while WB is high, 8 cores, empty HOME) ended with exit 0 and both configurations
 SIGNOFF OPEN after 3,858 s (64.3 minutes), within the 70 minutes that the plan sets. Nothing else
 ran on the machine. The minutes below are the CPU time of the ngspice processes, read from `/proc`
 every 5 s, so the last seconds of every process are missing and the total is a lower bound. On 2

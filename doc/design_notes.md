@@ -767,31 +767,36 @@ devices below as well 249.3 uA (Gear); with a 0.3/0.5 um latch in place of 0.4/0
 248.9 uA on Gear and 250.3 uA on the trapezoidal rule. A weaker latch (0.3/1 um PMOS) slowed the
 shifted WB further and gave 265.6 uA (Gear).
 
-Both outputs of the level shifter now follow SET: OUTB is a NAND of SET and OK, and OUT its
-inverse. SET falls through XMinb as soon as the pin falls and rises only once the latch has
-flipped, so a shifted line that turns off passes half swing before one that turns on at the same
-pin time, and no latch node drives a line. At tt the shifted WB now crosses half swing 0.16 ns
-before the shifted PRE, where it crossed 0.22 ns after it; both stand above 0.7 V for 0.37 ns,
-against 0.76 ns, and the column block draws 1.55 pC from 74.5 to 78 ns of a read, against 1.74 pC
-(saved waveforms, supply deck). The latch is symmetric, XMinb as XMin (4 um) and XMpb as XMpa (0.4/0.5
-um). On the level shifter block bench (20 fF on each output, five corners, schematic) OUT now falls
-0.55 to 1.05 ns and rises 0.74 to 1.13 ns after its pin, against 1.09 to 1.54 and 0.58 to 2.66 ns
-before, and the lowest VDDL that it follows is 0.694 to 0.898 V, against 0.750 to 0.925 V. In the
-decoder the PMOS on address and Q inputs, which only hold a node that the strobe's PMOS has
-lifted, are 0.3 um wide, the NMOS on them half of the strobe's NMOS in the same stack, and the Q
-NOR half its size. The supply deck gives 248.07 uA (`signoff sim` at tt). Split as above
-(trapezoidal), the reads of rows 0 and 15 draw 8.6 uA in the address shifters, 15.4 uA in the
-decoder, 36.3 uA in the other shifters and gates and 187.8 uA in the column block, and a read of
-the same row 239.0 uA. The same deck with checkerboard rows gave 227.24 uA and with all-zeros rows
-198.98 uA (single runs, schematic), so all ones is still the data that draws the most.
+Both outputs of the level shifter now follow SET: OUTB is a NAND of SET and OK, and OUT its inverse.
+SET falls through XMinb as soon as the pin falls and rises only once the latch has flipped, so a
+shifted line that turns off passes half swing before one that turns on at the same pin time, and no
+latch node drives a line. At tt the shifted WB now crosses half swing 0.16 ns before the shifted
+PRE, where it crossed 0.22 ns after it; both stand above 0.7 V for 0.37 ns, against 0.76 ns, and the
+column block draws 1.55 pC from 74.5 to 78 ns of a read, against 1.74 pC (saved waveforms, supply
+deck). The latch is symmetric, XMinb as XMin (4 um) and XMpb as XMpa (0.4/0.5 um). On the level
+shifter block bench (20 fF on each output, five corners, schematic) OUT now falls 0.55 to 1.05 ns
+and rises 0.74 to 1.13 ns after its pin, against 1.09 to 1.54 and 0.58 to 2.66 ns before, and the
+lowest VDDL that it follows is 0.694 to 0.898 V, against 0.750 to 0.925 V. In the decoder the PMOS
+on address and Q inputs, which only hold a node that the strobe's PMOS has lifted, are 0.3 um wide,
+the NMOS on them half of the strobe's NMOS in the same stack, and the Q NOR half its size. The
+supply deck gives 248.07 uA (`signoff sim` at tt). Split as above (trapezoidal), the reads of rows 0
+and 15 draw 8.6 uA in the address shifters, 15.4 uA in the decoder, 36.3 uA in the other shifters
+and gates and 187.8 uA in the column block, and a read of the same row 239.0 uA. The same deck with
+checkerboard rows gave 227.24 uA and with all-zeros rows 198.98 uA (single runs, schematic), so all
+ones is still the data that draws the most.
 
 With a 0.3/0.5 um latch the supply deck gave 247.01 uA, but the power-up deck at ss_cold stopped
 with "timestep too small" at 928.2 ns. We saved the sense nodes: column 0's latch fired with SENP0
 and DATA0 at 0.047 and 0.062 V. Both fall to about 50 mV within 2 ns of CLAMP's release, and the
-same read five cycles earlier got through from the same levels. This is the stall of the open
-fault L1 (above, "Stalls as the latches fire (open)"). With the 0.4/0.5 um latch the power-up deck
-ran at all five corners, and a 0.6/0.4 um latch gave 252.1 uA. In the power-up deck at ss_cold the
-shifted CLAMP and LEN now cross half swing 2.84 ns apart.
+same read five cycles earlier got through from the same levels. This is the latch firing from a low
+common mode, the open fault R4 (above, "Stalls as the latches fire (open)"). With the 0.4/0.5 um
+latch the power-up deck ran at all five corners, and a 0.6/0.4 um latch gave 252.1 uA. In the
+power-up deck at ss_cold the shifted CLAMP and LEN now cross half swing 2.84 ns apart.
+
+In the CI run of this design (schematic) read_current came to 248.07 uA, and every other row with a
+bench was met at every corner: read access 24.98 to 26.03 ns, power-up, the decoder rows, and the
+slice rows, whose figures did not change. The trimmed pattern runs, which had stopped at ss_cold and
+sf_cold, read every bit right at all five corners.
 
 This is the second recorded attempt on the read_current row; the first cut the trim sources while
 WB is high.
