@@ -112,8 +112,9 @@ corners. These problems stay open, each described in `doc/design_notes.md`:
   CI run 71 of the 672 threshold-bench reads and 2 of the 88 history reads stopped with "timestep
   too small" on the damped trapezoidal rule and ran again with tighter integration. The access, margin, power-up and trim-read decks run
   on a 0.15 ns step limit, on which they got through latch firings that stalled them on 0.3 ns.
-- In the macro the level-shifted CLAMP and LEN cross half swing 2.84 ns apart at ss_cold (power-up
-  deck), against the 3 ns of the slice bench, whose strobes have no level shifter.
+- In the macro the level-shifted CLAMP and LEN cross half swing 2.84 ns apart at ss_cold (a single
+  run of the power-up deck, schematic), against the 3 ns of the slice bench, whose strobes have no
+  level shifter.
 
 A variant with the steered sense path of the plan, the overwrite select with its coupling bench and
 a one-process threshold bench was built and run but did not land. A whole CI run of it trimmed every

@@ -27,7 +27,8 @@ whose trim sources conducted in every cycle and whose copies' supply nodes have 
 together by one `make corners CORNERS_JOBS=8` run (schematic). They were not run again on this
 design, so the level shifter, access, decoder and power-up figures below are not of its circuits.
 The access, decoder and power-up figures are those of the runs before both repairs to the digits
-shown, and the block benches, whose circuits did not change, gave the same figures.
+shown, and the block benches, whose circuits did not change between those designs, gave the same
+figures.
 
 | bench | figure | ss_cold_passives_bcs | ff_hot_low_supply | ff_hot_passives_wcs |
 |---|---|---|---|---|
@@ -64,7 +65,8 @@ Every measure of every block bench found its event (measure_failures 0).
   shifter holds the state of its last cycle instead of being forced inactive. The same holds at the
   locked corners for the level shifter of this design, which follows down to 0.694 to 0.898 V
   against trips of 0.63 to 0.78 V (block benches at the five corners, schematic). The power-up
-  bench loses VDDL in an idle cycle and reads every bit right after it at all eight corners. A trip
+  bench loses VDDL in an idle cycle and reads every bit right after it, at all eight corners on the
+  earlier design and at the five locked corners on this one (CI run, schematic). A trip
   above the follow level would put the rising trip within about 30 mV of the 1.08 V minimum at
   ss_cold, so the case stays on the pending list. An earlier run of these corners compared the
   falling trip with the VDDL at which OUT first rose with IN high, which the rising OK gates, so it
